@@ -1,0 +1,21 @@
+ledgersense bandwidth: closed loop at gain 32 into the load
+* ==========================================================================
+* bandwidth.sp : -3 dB bandwidth at gain 32
+* ==========================================================================
+.include $ROOT/cells/ledgersense.spice
+.include $ROOT/benches/bench_common.inc
+.param gain=32 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
+
+XDUT vdda 0 vddd inp inn ref out atest_in atest
++ sel4 sel8 sel16 sel32 norm_p norm_n test_p test_n tbus ledgersense
+
+.control
+set wr_vecnames
+set wr_singlescale
+alter VINP acmag = 1
+ac dec 20 100 1e8
+let out_re = real(v(out))
+let out_im = imag(v(out))
+wrdata bandwidth_ac.txt out_re out_im
+.endc
+.end

@@ -1,0 +1,545 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# measure.py : figures of the benches from their raw output
+# ==========================================================================
+"""Compute a bench's figures from the files its deck wrote.
+
+Usage: measure.py BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
+Any missing, empty or garbled input ends with exit status 1.
+"""
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+GAIN_NOMINAL = 32.0
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w().:\-]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Readers
+# --------------------------------------------------------------------------
+def read_values(path):
+    """Read the "name = value" lines that ngspice's print wrote."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = VALUE_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number {line!r}")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite {line!r}")
+        values[match.group(1).lower()] = value
+    if not values:
+        raise MeasureError(f"{path}: empty")
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"missing values: {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, "
+                               f"{len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"missing column {name}")
+    return table[name]
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def vsd_margin_mv(source, drains, temp_c):
+    """Least pair Vsd above 4 kT/q + 50 mV, in mV."""
+    least = min(source - drain for drain in drains)
+    return (least - 4.0 * thermal_voltage(temp_c) - 0.05) * 1e3
+
+
+def gain_two_point(out_1, in_1, out_2, in_2):
+    if in_2 == in_1:
+        raise MeasureError("two gain points at one input")
+    return (out_2 - out_1) / (in_2 - in_1)
+
+
+def gain_error_pct(gain, nominal):
+    """Magnitude of the relative gain error, in %."""
+    return abs(gain / nominal - 1.0) * 100.0
+
+
+def worst(values):
+    """Largest magnitude of a list of signed errors."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    return max(abs(value) for value in values)
+
+
+def cmrr_db(sweep, output, gain):
+    """DC CMRR from a common-mode sweep of the output against REF."""
+    span = float(np.max(sweep) - np.min(sweep))
+    swing = float(np.max(output) - np.min(output))
+    if span <= 0.0:
+        raise MeasureError("common-mode sweep has no span")
+    if swing <= 0.0:
+        raise MeasureError("output shows no common-mode change at all")
+    return 20.0 * math.log10(gain * span / swing)
+
+
+def tian_loop_gain(v_1, i_1, v_2, i_2):
+    """Loop gain from Tian's two injections at one loop break.
+
+    Pass 1 drives the series source, pass 2 the shunt current source. v is
+    the node voltage on the load side of the break and i the current through
+    the series source, from the driver to the load. A loop with negative
+    feedback reads a positive real loop gain at low frequency.
+    """
+    determinant = 2.0 * (i_1 * v_2 - v_1 * i_2) - v_1 - i_2
+    return -1.0 / (1.0 - 1.0 / determinant)
+
+
+def log_crossing(frequency, level, target):
+    """Frequencies where level falls through target, interpolated in log f."""
+    found = []
+    for index in range(len(level) - 1):
+        if level[index] >= target > level[index + 1]:
+            share = (level[index] - target) / (level[index] - level[index + 1])
+            log_f = (math.log10(frequency[index])
+                     + share * (math.log10(frequency[index + 1])
+                                - math.log10(frequency[index])))
+            found.append((index, share, 10.0 ** log_f))
+    return found
+
+
+def phase_margin_deg(frequency, loop):
+    """Worst phase margin over every unity-gain crossing, in degrees."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    crossings = log_crossing(frequency, magnitude, 1.0)
+    if not crossings:
+        raise MeasureError("loop gain never falls through one")
+    margins = []
+    for index, share, _ in crossings:
+        at = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append(180.0 + at)
+    return min(margins), crossings[0][2]
+
+
+def f3db_hz(frequency, response):
+    magnitude = np.abs(response)
+    crossings = log_crossing(frequency, magnitude, magnitude[0] / math.sqrt(2.0))
+    if not crossings:
+        raise MeasureError("response never falls 3 dB")
+    return crossings[0][2]
+
+
+def average(time, value, start):
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two samples in the averaging window")
+    span = time[keep][-1] - time[keep][0]
+    if span <= 0.0:
+        raise MeasureError("averaging window has no length")
+    return float(np.trapezoid(value[keep], time[keep]) / span)
+
+
+def at_frequency(frequency, value, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target} Hz lies outside the analysis")
+    return float(np.exp(np.interp(math.log(target), np.log(frequency),
+                                  np.log(value))))
+
+
+# --------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------
+def bench_offset(folder, temp_c):
+    out, refs = need(read_values(folder / "offset_op.txt"), "out", "refs")
+    source, drain_p, drain_n = need(read_values(folder / "offset_margin.txt"),
+                                    "cs", "fa", "fb")
+    return {"vos_mv": (out - refs) / GAIN_NOMINAL * 1e3,
+            "vsd_margin_mv": vsd_margin_mv(source, (drain_p, drain_n), temp_c)}
+
+
+def gains_by_common_mode(table, low, high):
+    """Two-point gain at each common mode of a nested DC sweep.
+
+    The table holds out, refs, inps and inns; low and high are the two
+    differential inputs read at every common mode (INN).
+    """
+    out = column(table, "out") - column(table, "refs")
+    common = column(table, "inns")
+    difference = column(table, "inps") - common
+    gains = {}
+    for level in sorted(set(np.round(common, 9))):
+        here = np.abs(common - level) < 1e-9
+        points = []
+        for target in (low, high):
+            match = here & (np.abs(difference - target) < 1e-6)
+            if np.count_nonzero(match) != 1:
+                raise MeasureError(f"no single point at V_cm {level} V, "
+                                   f"input {target} V")
+            index = int(np.nonzero(match)[0][0])
+            points.append((out[index], difference[index]))
+        gains[float(level)] = gain_two_point(points[0][0], points[0][1],
+                                             points[1][0], points[1][1])
+    if not gains:
+        raise MeasureError("sweep holds no common mode")
+    return gains
+
+
+def bench_gain(folder, temp_c):
+    gains = gains_by_common_mode(read_table(folder / "gain_up.txt"), -0.02, 0.02)
+    gains.update(gains_by_common_mode(read_table(folder / "gain_down.txt"), -0.02, 0.02))
+    if 0.0 not in gains:
+        raise MeasureError("no gain point at V_cm 0 V")
+    leak = gains_by_common_mode(read_table(folder / "gain_leak.txt"), -0.25, -0.05)
+    if -0.2 not in leak:
+        raise MeasureError("no leakage point at V_cm -0.2 V")
+    return {"gain_err_pct": gain_error_pct(gains[0.0], 32.0),
+            "gain_err_vcm_pct": worst(gain_error_pct(gain, 32.0)
+                                      for gain in gains.values()),
+            "gain_err_leak_g4_pct": gain_error_pct(leak[-0.2], 4.0)}
+
+
+def bench_cmrr(folder, temp_c):
+    table = read_table(folder / "cmrr_sweep.txt")
+    sweep = column(table, "v-sweep")
+    output = column(table, "out") - column(table, "refs")
+    margins = [vsd_margin_mv(source, (drain_p, drain_n), temp_c)
+               for source, drain_p, drain_n in zip(column(table, "cs"),
+                                                   column(table, "fa"),
+                                                   column(table, "fb"))]
+    return {"cmrr_db": cmrr_db(sweep, output, GAIN_NOMINAL),
+            "vsd_margin_mv": min(margins)}
+
+
+def loop_from(folder, state):
+    series = read_table(folder / f"loop_{state}_series.txt")
+    shunt = read_table(folder / f"loop_{state}_shunt.txt")
+    frequency = column(series, "frequency")
+    if not np.array_equal(frequency, column(shunt, "frequency")):
+        raise MeasureError(f"loop_{state}: the two injections differ in frequency")
+    v_1 = column(series, "v_re") + 1j * column(series, "v_im")
+    i_1 = column(series, "i_re") + 1j * column(series, "i_im")
+    v_2 = column(shunt, "v_re") + 1j * column(shunt, "v_im")
+    i_2 = column(shunt, "i_re") + 1j * column(shunt, "i_im")
+    return frequency, tian_loop_gain(v_1, i_1, v_2, i_2)
+
+
+def bench_stability(folder, temp_c):
+    margin, crossing = phase_margin_deg(*loop_from(folder, "off"))
+    margin_tbus, crossing_tbus = phase_margin_deg(*loop_from(folder, "tbus"))
+    return {"pm_deg": margin, "fc_khz": crossing / 1e3,
+            "pm_tbus_deg": margin_tbus, "fc_tbus_khz": crossing_tbus / 1e3}
+
+
+def bench_bandwidth(folder, temp_c):
+    table = read_table(folder / "bandwidth_ac.txt")
+    response = column(table, "out_re") + 1j * column(table, "out_im")
+    frequency = column(table, "frequency")
+    return {"f3db_khz": f3db_hz(frequency, response) / 1e3,
+            "gain_dc": float(np.abs(response[0]))}
+
+
+def bench_testmode(folder, temp_c):
+    out, refs_normal = need(read_values(folder / "testmode_normal.txt"), "out", "refs")
+    atest, refs_short = need(read_values(folder / "testmode_short.txt"), "atest", "refs")
+    normal = (out - refs_normal) / GAIN_NOMINAL
+    short = (atest - refs_short) / GAIN_NOMINAL
+    return {"dvos_uv": abs(short - normal) * 1e6,
+            "vos_short_mv": short * 1e3, "vos_normal_mv": normal * 1e3}
+
+
+def bench_supply(folder, temp_c):
+    table = read_table(folder / "supply_tran.txt")
+    time = column(table, "time")
+    current = -average(time, column(table, "i(vdda)"), time[-1] / 2.0)
+    if current <= 0.0:
+        raise MeasureError("VDDA sinks current: the supply reads backwards")
+    return {"idd_ua": current * 1e6}
+
+
+def bench_noise(folder, temp_c):
+    table = read_table(folder / "noise_amp.txt")
+    density = at_frequency(column(table, "frequency"),
+                           column(table, "inoise_spectrum"), 1e4)
+    lone = read_table(folder / "noise_rppd.txt")
+    resistance, = need(read_values(folder / "noise_rppd_r.txt"), "r_lone")
+    expected = math.sqrt(4.0 * BOLTZMANN * (temp_c + 273.15) * resistance)
+    measured = at_frequency(column(lone, "frequency"),
+                            column(lone, "onoise_spectrum"), 1e4)
+    return {"en_nv": density * 1e9, "rppd_noise_ratio": measured / expected}
+
+
+def start_time(time, current, reference, ramp):
+    """Time from the end of the ramp to 95% of the reference, clamped at 0."""
+    below = np.nonzero(current < 0.95 * reference)[0]
+    if len(below) == 0:
+        return 0.0
+    if below[-1] == len(current) - 1:
+        raise MeasureError("bias current never reaches 95% of the reference")
+    return max(0.0, float(time[below[-1] + 1]) - ramp)
+
+
+def bench_startup(folder, temp_c):
+    reference, = need(read_values(folder / "startup_ref.txt"), "iref")
+    if reference < 1e-6:
+        raise MeasureError(f"reference operating point is not conducting "
+                           f"({reference:.3g} A)")
+    times, errors = [], []
+    for tag in ("fast", "slow"):
+        ramp, = need(read_values(folder / f"startup_{tag}_ramp.txt"), "ramp")
+        table = read_table(folder / f"startup_{tag}.txt")
+        current = column(table, "isense")
+        errors.append(abs(current[-1] - reference) / reference * 100.0)
+        times.append(start_time(column(table, "time"), current, reference, ramp))
+    return {"t_start_us": max(times) * 1e6, "i_end_err_pct": worst(errors)}
+
+
+# --------------------------------------------------------------------------
+# System bench
+# --------------------------------------------------------------------------
+SCHEDULE = pathlib.Path(__file__).resolve().parent / "system_schedule.json"
+GATE_LOW = 0.3
+GATE_HIGH_DROP = 0.3
+OXIDE_LIMIT = 3.6
+GAIN_LIMIT_PCT = 1.0
+TMUX = "v(xdut.xloop.xtmux.{})"
+LOOP = "v(xdut.xloop.{})"
+CORE = "v(xdut.xloop.xcore.{})"
+PAIRS = (("gsn_p", "gst_p"), ("gsn_n", "gst_n"))
+MODES = {
+    "normal": {"gsn_p": 1, "gsn_n": 1, "gst_p": 0, "gst_n": 0},
+    "short": {"gsn_p": 0, "gsn_n": 0, "gst_p": 1, "gst_n": 1},
+    "force": {"gsn_p": 0, "gsn_n": 1, "gst_p": 1, "gst_n": 0},
+}
+
+
+def switches():
+    """(name, gate node, terminal nodes) of every switch."""
+    listed = [("Sn_p", TMUX.format("gsn_p"), ("v(inp)", LOOP.format("lp"))),
+              ("Sn_n", TMUX.format("gsn_n"), ("v(inn)", LOOP.format("ln"))),
+              ("St_p", TMUX.format("gst_p"), ("v(atest_in)", LOOP.format("lp"))),
+              ("St_n", TMUX.format("gst_n"), ("v(atest_in)", LOOP.format("ln"))),
+              ("TG_n", TMUX.format("gtb"), ("v(out)", "v(atest)")),
+              ("TG_p", TMUX.format("gtbb"), ("v(out)", "v(atest)"))]
+    for gain in (4, 8, 16, 32):
+        select = LOOP.format(f"t{gain}")
+        listed.append((f"tap_p{gain}", select, (CORE.format(f"tp{gain}"), CORE.format("gp"))))
+        listed.append((f"tap_n{gain}", select, (CORE.format(f"tn{gain}"), CORE.format("gn"))))
+    return listed
+
+
+def window_mean(table, name, window):
+    time = column(table, "time")
+    keep = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two samples in window {window}")
+    return average(time[keep], column(table, name)[keep], window[0])
+
+
+def overlaps(time, first, second, level):
+    """Intervals where both gates stand above level, as (start, end)."""
+    both = (first > level) & (second > level)
+    found = []
+    index = 0
+    while index < len(both):
+        if both[index]:
+            start = index
+            while index < len(both) and both[index]:
+                index += 1
+            found.append((float(time[start]), float(time[index - 1])))
+        index += 1
+    return found
+
+
+def system_checks(table, schedule):
+    """Return (failures as text, worst gain error in %, worst oxide voltage)."""
+    failures = []
+    gain_errors = []
+
+    def mean(name, window):
+        return window_mean(table, name, window)
+
+    for check in schedule["checks"]:
+        kind, label = check["kind"], check["label"]
+        if kind == "gain":
+            (low, high) = check["windows"]
+            gain = gain_two_point(mean("v(out)", low) - mean("v(refs)", low),
+                                  mean("v(inps)", low) - mean("v(inns)", low),
+                                  mean("v(out)", high) - mean("v(refs)", high),
+                                  mean("v(inps)", high) - mean("v(inns)", high))
+            error = gain_error_pct(gain, check["gain"])
+            gain_errors.append(error)
+            if error > GAIN_LIMIT_PCT:
+                failures.append(f"{label}: gain {gain:.4f}, error {error:.3f} %")
+        elif kind == "force_gain":
+            (low, high) = check["windows"]
+            gain = gain_two_point(mean("v(out)", low) - mean("v(refs)", low),
+                                  mean("v(atis)", low) - mean("v(inns)", low),
+                                  mean("v(out)", high) - mean("v(refs)", high),
+                                  mean("v(atis)", high) - mean("v(inns)", high))
+            error = gain_error_pct(gain, check["gain"])
+            if error > GAIN_LIMIT_PCT:
+                failures.append(f"{label}: slope {gain:.4f}, error {error:.3f} %")
+        elif kind == "mode":
+            window = check["window"]
+            rail = mean(LOOP.format("vsw"), window)
+            expected = dict(MODES[check["mode"]])
+            expected["gtb"] = 1 if check["tbus"] else 0
+            expected["gtbb"] = 0 if check["tbus"] else 1
+            for gate, level in expected.items():
+                value = mean(TMUX.format(gate), window)
+                high = value > rail - GATE_HIGH_DROP
+                low = value < GATE_LOW
+                if (level and not high) or (not level and not low):
+                    failures.append(f"{label}: {gate} at {value:.3f} V, "
+                                    f"{'high' if level else 'low'} expected")
+        elif kind == "atest":
+            window = check["window"]
+            atest = mean("v(atest)", window)
+            if abs(atest - mean("v(refs)", window)) > 0.1:
+                failures.append(f"{label}: ATEST at {atest:.4f} V, not near REF")
+            if abs(atest - mean("v(out)", window)) > 0.005:
+                failures.append(f"{label}: ATEST differs from OUT")
+        elif kind == "normal_out":
+            window = check["window"]
+            out = mean("v(out)", window)
+            if abs(out - mean("v(refs)", window)) > 0.1:
+                failures.append(f"{label}: OUT at {out:.4f} V, not near REF")
+        else:
+            raise MeasureError(f"unknown check kind {kind!r}")
+
+    time = column(table, "time")
+    for first, second in PAIRS:
+        for start, end in overlaps(time, column(table, TMUX.format(first)),
+                                   column(table, TMUX.format(second)), GATE_LOW):
+            failures.append(f"{first} and {second} both above {GATE_LOW} V "
+                            f"from {start * 1e6:.4f} to {end * 1e6:.4f} us")
+
+    stress = 0.0
+    for name, gate, terminals in switches():
+        for terminal in terminals:
+            worst_here = float(np.max(np.abs(column(table, gate) - column(table, terminal))))
+            stress = max(stress, worst_here)
+            if worst_here > OXIDE_LIMIT:
+                failures.append(f"{name}: {worst_here:.3f} V across the gate oxide")
+
+    if not gain_errors:
+        raise MeasureError("the schedule holds no gain check")
+    return failures, max(gain_errors), stress
+
+
+def bench_system(folder, temp_c):
+    if not SCHEDULE.is_file():
+        raise MeasureError(f"{SCHEDULE}: missing")
+    try:
+        schedule = json.loads(SCHEDULE.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{SCHEDULE}: {error}")
+    table = read_table(folder / "system_wave.txt")
+    if column(table, "time")[-1] < schedule["stop"] * 0.999:
+        raise MeasureError("the transient stopped before the schedule's end")
+    failures, gain_error, stress = system_checks(table, schedule)
+    for failure in failures:
+        print(f"system check failed: {failure}", file=sys.stderr)
+    return {"failures": len(failures), "gain_err_max_pct": gain_error,
+            "oxide_max_v": stress}
+
+
+BENCHES = {
+    "offset": bench_offset,
+    "gain": bench_gain,
+    "cmrr": bench_cmrr,
+    "stability": bench_stability,
+    "bandwidth": bench_bandwidth,
+    "testmode": bench_testmode,
+    "supply": bench_supply,
+    "noise": bench_noise,
+    "startup": bench_startup,
+    "system": bench_system,
+}
+
+
+def corner_temp():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}")
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+        figures = BENCHES[argv[1]](pathlib.Path(folder), corner_temp())
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,33 @@
+ledgersense noise: input-referred density at gain 32
+* ==========================================================================
+* noise.sp : input noise from .noise, with a lone rppd as a check
+* ==========================================================================
+.include $ROOT/cells/ledgersense.spice
+.include $ROOT/benches/bench_common.inc
+.param gain=32 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
+
+XDUT vdda 0 vddd inp inn ref out atest_in atest
++ sel4 sel8 sel16 sel32 norm_p norm_n test_p test_n tbus ledgersense
+
+* lone unit strip: its noise must read sqrt(4kTR)
+XRLONE rlone 0 0 rppd w=2u l=70u
+IRLONE 0 rlone dc 0 ac 0
+VRTEST rtest 0 1
+XRTEST rtest 0 0 rppd w=2u l=70u
+
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt = 10
+op
+let r_lone = 1 / abs(i(vrtest))
+print r_lone > noise_rppd_r.txt
+alter VINP acmag = 1
+noise v(out) VINP dec 10 1k 100k
+setplot previous
+wrdata noise_amp.txt inoise_spectrum
+noise v(rlone) IRLONE dec 10 1k 100k
+setplot previous
+wrdata noise_rppd.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,107 @@
+ls_bias start-up on a VDDA ramp
+* ==========================================================================
+* startup.sp : ls_bias start-up time on 1 us and 1 ms ramps
+* ==========================================================================
+
+.param tramp = 1u
+
+* --------------------------------------------------------------------------
+* Supply and bias
+* --------------------------------------------------------------------------
+* op takes the dc value (VDDA = vdd) and the transient starts from the pwl
+* value at t = 0 (0 V), so one source serves the reference and both ramps.
+vsup  vdda 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xbias vdda 0 vbp vbn vbpc vbnc ls_bias
+
+* --------------------------------------------------------------------------
+* Sense replica: one PMOS unit into a diode-connected NMOS unit
+* --------------------------------------------------------------------------
+xsense  dsense vbp  vdda vdda sg13_hv_pmos w=4u  l=2u
+vsense  dsense dload 0
+xdiode  dload  dload 0    0    sg13_hv_nmos w=10u l=12u
+
+* --------------------------------------------------------------------------
+* vbp load: 19 more PMOS units (tail and second-stage source)
+* --------------------------------------------------------------------------
+xp01 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp02 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp03 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp04 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp05 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp06 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp07 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp08 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp09 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp10 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp11 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp12 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp13 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp14 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp15 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp16 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp17 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp18 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp19 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+
+* PMOS drains land on two sink units and a diode bank of the other 17
+xn05  ptail vbn   0 0 sg13_hv_nmos w=10u  l=12u
+xn06  ptail vbn   0 0 sg13_hv_nmos w=10u  l=12u
+xbank ptail ptail 0 0 sg13_hv_nmos w=170u l=12u ng=17
+
+* --------------------------------------------------------------------------
+* Folded branches: sink, NMOS cascode, PMOS cascode, PMOS mirror
+* --------------------------------------------------------------------------
+xn01  fold1 vbn   0     0    sg13_hv_nmos w=10u l=12u
+xnc1  top1  vbnc  fold1 0    sg13_hv_nmos w=10u l=2u
+xpc1  top1  vbpc  mir1  vdda sg13_hv_pmos w=10u l=2u
+xpm1  mir1  top1  vdda  vdda sg13_hv_pmos w=20u l=15u
+
+xn02  fold2 vbn   0     0    sg13_hv_nmos w=10u l=12u
+xnc2  top2  vbnc  fold2 0    sg13_hv_nmos w=10u l=2u
+xpc2  top2  vbpc  mir2  vdda sg13_hv_pmos w=10u l=2u
+xpm2  mir2  top2  vdda  vdda sg13_hv_pmos w=20u l=15u
+
+* --------------------------------------------------------------------------
+* Cascode legs without a PMOS load
+* --------------------------------------------------------------------------
+xn03  fold3 vbn   0     0    sg13_hv_nmos w=10u l=12u
+xnc3  vdda  vbnc  fold3 0    sg13_hv_nmos w=10u l=2u
+xn04  fold4 vbn   0     0    sg13_hv_nmos w=10u l=12u
+xnc4  vdda  vbnc  fold4 0    sg13_hv_nmos w=10u l=2u
+
+* Conducting state for the reference operating point only. The ramps run
+* with uic from 0 V, so they never see this.
+.nodeset v(vbn)=0.9 v(vbp)={vdd-1.1}
+
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt = 10
+save vsense#branch
+
+* reference current, conducting state
+op
+let iref = i(vsense)
+print iref > startup_ref.txt
+
+* both ramps from 0 V; the nodeset never reaches them
+foreach tag fast slow
+  strcmp fast $tag fast
+  if $fast = 0
+    let ramp = 1e-6
+  else
+    let ramp = 1e-3
+  end
+  alterparam tramp = $&ramp
+  reset
+  print ramp > startup_{$tag}_ramp.txt
+  let t_stop = ramp + 60e-6
+  let t_max = 20e-9 + ramp / 2000
+  set t_stop_value = "$&t_stop"
+  set t_max_value = "$&t_max"
+  tran 10n $t_stop_value 0 $t_max_value uic
+  let isense = i(vsense)
+  wrdata startup_{$tag}.txt isense
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+* ==========================================================================
+* ledgersense.spice : top level, blocks and estimated wire loads
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Pin-level subcircuit
+* --------------------------------------------------------------------------
+.subckt ledgersense VDDA VSSA VDDD INP INN REF OUT ATEST_IN ATEST
++ SEL4 SEL8 SEL16 SEL32 NORM_P NORM_N TEST_P TEST_N TBUS
+Xloop VDDA VSSA VDDD INP INN REF OUT ATEST_IN ATEST
++ SEL4 SEL8 SEL16 SEL32 NORM_P NORM_N TEST_P TEST_N TBUS OUT ledgersense_loop
+.ends ledgersense
+
+* --------------------------------------------------------------------------
+* Amplifier with its output stage on a separate port
+* --------------------------------------------------------------------------
+* OTAOUT is the second stage's drain. The pin-level subcircuit ties it to OUT;
+* the stability bench opens the loop there with its probe.
+.subckt ledgersense_loop VDDA VSSA VDDD INP INN REF OUT ATEST_IN ATEST
++ SEL4 SEL8 SEL16 SEL32 NORM_P NORM_N TEST_P TEST_N TBUS OTAOUT
+
+Xbias  VDDA VSSA vbp vbn vbpc vbnc ls_bias
+
+Xshift VDDD VDDA VSSA VSW
++ SEL4 SEL8 SEL16 SEL32 NORM_P NORM_N TEST_P TEST_N TBUS
++ t4 t8 t16 t32 np nn tp tn tb
++ t4b t8b t16b t32b npb nnb tpb tnb tbb ls_lshift
+
+Xtmux  VDDA VSSA VSW INP INN LP LN ATEST_IN OUT ATEST
++ np npb nn nnb tp tpb tn tnb tb tbb ls_tmux
+
+Xcore  VDDA VSSA VSW LP LN REF OUT t4b t8b t16b t32b v1 vbp vbn vbpc vbnc ls_core
+
+Xota2  VDDA VSSA v1 OTAOUT vbp ls_ota2
+
+* wire loads, estimated from the floorplan
+CW_LP    LP     VSSA  60f
+CW_LN    LN     VSSA  60f
+CW_REF   REF    VSSA  80f
+CW_OUT   OUT    VSSA 120f
+CW_V1    v1     VSSA  30f
+CW_AT    ATEST  VSSA  60f
+CW_ATI   ATEST_IN VSSA 60f
+CW_VBP   vbp    VSSA 100f
+CW_VBN   vbn    VSSA  60f
+CW_VBPC  vbpc   VSSA  40f
+CW_VBNC  vbnc   VSSA  40f
+CW_VSW   VSW    VSSA 200f
+CW_T4    t4b    VSSA  30f
+CW_T8    t8b    VSSA  30f
+CW_T16   t16b   VSSA  30f
+CW_T32   t32b   VSSA  30f
+CW_NP    np     VSSA  20f
+CW_NN    nn     VSSA  20f
+CW_TP    tp     VSSA  20f
+CW_TN    tn     VSSA  20f
+CW_TB    tb     VSSA  20f
+CW_NPB   npb    VSSA  20f
+CW_NNB   nnb    VSSA  20f
+CW_TPB   tpb    VSSA  20f
+CW_TNB   tnb    VSSA  20f
+CW_TBB   tbb    VSSA  20f
+
+.ends ledgersense_loop

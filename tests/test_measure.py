@@ -1,0 +1,447 @@
+# ==========================================================================
+# test_measure.py : known answers for the bench measurements
+# ==========================================================================
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "measure"
+
+
+# --------------------------------------------------------------------------
+# Readers
+# --------------------------------------------------------------------------
+def test_values_read():
+    values = measure.read_values(CASES / "values_good.txt")
+    assert values["out"] == pytest.approx(1.19553)
+    assert values["refs"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("name", ["values_garbled.txt", "values_empty.txt",
+                                  "values_nan.txt", "no_such_file.txt"])
+def test_values_bad_input_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(CASES / name)
+
+
+def test_missing_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.need({"out": 1.0}, "out", "refs")
+
+
+def test_table_read():
+    table = measure.read_table(CASES / "table_good.txt")
+    assert list(table["time"]) == [0.0, 1e-6, 2e-6]
+    assert table["i(vdda)"][1] == pytest.approx(-1.5e-4)
+
+
+@pytest.mark.parametrize("name", ["table_ragged.txt", "table_text.txt",
+                                  "table_short.txt", "no_such_file.txt"])
+def test_table_bad_input_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / name)
+
+
+# --------------------------------------------------------------------------
+# Gain, offset, CMRR
+# --------------------------------------------------------------------------
+def test_gain_known_answer():
+    gain = measure.gain_two_point(-0.64, -0.02, 0.64, 0.02)
+    assert gain == pytest.approx(32.0)
+    assert measure.gain_error_pct(gain, 32.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_one_percent_low():
+    gain = measure.gain_two_point(-0.6336, -0.02, 0.6336, 0.02)
+    assert measure.gain_error_pct(gain, 32.0) == pytest.approx(1.0)
+
+
+def test_gain_error_catches_factor_two_and_sign():
+    assert measure.gain_error_pct(16.0, 32.0) == pytest.approx(50.0)
+    assert measure.gain_error_pct(64.0, 32.0) == pytest.approx(100.0)
+    assert measure.gain_error_pct(-32.0, 32.0) == pytest.approx(200.0)
+
+
+def test_gain_error_is_a_magnitude():
+    assert measure.gain_error_pct(31.296, 32.0) == pytest.approx(2.2)
+    assert measure.gain_error_pct(32.704, 32.0) == pytest.approx(2.2)
+
+
+def test_gain_points_at_one_input_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_two_point(0.1, 0.01, 0.2, 0.01)
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.8, 0.5], [0.5, -0.8, 0.3],
+                                    [-0.8, 0.5, 0.3]])
+def test_worst_by_magnitude_in_any_order(values):
+    assert measure.worst(values) == pytest.approx(0.8)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_cmrr_known_answer():
+    sweep = np.linspace(-0.2, 0.5, 15)
+    # 60 dB at gain 32: 32 mV of output over a 1 V common-mode span
+    output = 1.2 + 0.032 * sweep
+    assert measure.cmrr_db(sweep, output, 32.0) == pytest.approx(60.0)
+
+
+def test_cmrr_reads_peak_to_peak_of_a_bow():
+    sweep = np.linspace(-0.2, 0.5, 15)
+    output = 1.2 + 0.02 * (sweep - 0.15) ** 2
+    swing = output.max() - output.min()
+    expected = 20 * math.log10(32.0 * 0.7 / swing)
+    assert measure.cmrr_db(sweep, output, 32.0) == pytest.approx(expected)
+
+
+def test_cmrr_without_change_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.cmrr_db(np.linspace(0, 1, 5), np.ones(5), 32.0)
+
+
+@pytest.mark.parametrize("drains", [(0.45, 0.5), (0.5, 0.45)])
+def test_pair_margin_takes_the_worse_side(drains):
+    margin = measure.vsd_margin_mv(0.8, drains, 27.0)
+    expected = (0.30 - 4 * 0.0258649 - 0.05) * 1e3
+    assert margin == pytest.approx(expected, abs=0.05)
+
+
+def test_pair_margin_hot_is_smaller():
+    assert measure.vsd_margin_mv(0.8, (0.5,), 125.0) < measure.vsd_margin_mv(0.8, (0.5,), 27.0)
+
+
+# --------------------------------------------------------------------------
+# Loop gain and bandwidth
+# --------------------------------------------------------------------------
+def tian_pair(loop_driver, driver_z, load_z):
+    """Node voltage and probe current of both injections for a known loop."""
+    def solve(series, shunt):
+        # v_a = v_b + series, v_a = -H v_b - Za i, i + shunt = v_b / Zb
+        v_b = (driver_z * shunt - series) / (1 + loop_driver + driver_z / load_z)
+        current = v_b / load_z - shunt
+        return v_b, current
+    return solve(1.0, 0.0) + solve(0.0, 1.0)
+
+
+def test_tian_recovers_a_known_loop():
+    frequency = np.logspace(2, 8, 7)
+    driver = 1e4 / (1 + 1j * frequency / 1e3)
+    driver_z = 1e3 + 0j
+    load_z = 1e5 / (1 + 1j * frequency / 1e6)
+    v_1, i_1, v_2, i_2 = tian_pair(driver, driver_z, load_z)
+    loop = measure.tian_loop_gain(v_1, i_1, v_2, i_2)
+    expected = driver * load_z / (driver_z + load_z)
+    assert np.allclose(loop, expected, rtol=1e-9)
+
+
+def test_tian_sign_of_positive_feedback():
+    v_1, i_1, v_2, i_2 = tian_pair(np.array([-0.5 + 0j]), 1e3 + 0j, 1e5 + 0j)
+    assert measure.tian_loop_gain(v_1, i_1, v_2, i_2).real[0] < 0
+
+
+def two_pole_loop(frequency):
+    return 1e6 / ((1j * frequency) * (1 + 1j * frequency / 1e6))
+
+
+def test_phase_margin_known_answer():
+    frequency = np.logspace(2, 8, 601)
+    margin, crossing = measure.phase_margin_deg(frequency, two_pole_loop(frequency))
+    fc = 1e6 * math.sqrt((math.sqrt(5) - 1) / 2)
+    assert crossing == pytest.approx(fc, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(fc / 1e6)), abs=0.5)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    frequency = np.logspace(0, 8, 801)
+    loop = 1e5 / (1 + 1j * frequency / 10)
+    margin, _ = measure.phase_margin_deg(frequency, loop)
+    assert margin == pytest.approx(90.0, abs=0.2)
+
+
+@pytest.mark.parametrize("phases", [(-100.0, -150.0), (-150.0, -100.0)])
+def test_phase_margin_worst_of_two_crossings(phases):
+    frequency = np.array([1e3, 2e3, 3e3, 4e3, 5e3, 6e3])
+    magnitude = np.array([10.0, 0.5, 0.5, 2.0, 0.5, 0.1])
+    phase = np.array([phases[0], phases[0], phases[1], phases[1], phases[1], phases[1]])
+    loop = magnitude * np.exp(1j * np.radians(phase))
+    margin, _ = measure.phase_margin_deg(frequency, loop)
+    assert margin == pytest.approx(30.0)
+
+
+def test_loop_without_crossing_fails():
+    frequency = np.logspace(2, 4, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency, 100 * np.ones(10, complex))
+
+
+def test_f3db_known_answer():
+    frequency = np.logspace(2, 8, 601)
+    response = 32 / (1 + 1j * frequency / 150e3)
+    assert measure.f3db_hz(frequency, response) == pytest.approx(150e3, rel=0.01)
+
+
+def test_f3db_not_reached_fails():
+    frequency = np.logspace(2, 4, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.f3db_hz(frequency, 32 * np.ones(10, complex))
+
+
+# --------------------------------------------------------------------------
+# Supply and noise helpers
+# --------------------------------------------------------------------------
+def test_average_of_a_ramp_window():
+    time = np.linspace(0, 10e-6, 101)
+    value = time * 1e6
+    assert measure.average(time, value, 5e-6) == pytest.approx(7.5)
+
+
+def test_supply_reads_microamps(tmp_path):
+    time = np.linspace(0, 40e-6, 41)
+    lines = ["time i(vdda)"] + [f"{t:.6e} {-140e-6:.6e}" for t in time]
+    (tmp_path / "supply_tran.txt").write_text("\n".join(lines) + "\n")
+    assert measure.bench_supply(tmp_path, 27.0)["idd_ua"] == pytest.approx(140.0)
+
+
+def test_supply_backwards_fails(tmp_path):
+    lines = ["time i(vdda)", "0 1e-4", "1e-6 1e-4", "2e-6 1e-4"]
+    (tmp_path / "supply_tran.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_supply(tmp_path, 27.0)
+
+
+def test_value_at_frequency_log_interpolated():
+    frequency = np.array([1e3, 1e4, 1e5])
+    value = np.array([3e-8, 2e-8, 1e-8])
+    assert measure.at_frequency(frequency, value, 1e4) == pytest.approx(2e-8)
+    with pytest.raises(measure.MeasureError):
+        measure.at_frequency(frequency, value, 1e6)
+
+
+def test_offset_is_signed_and_input_referred(tmp_path):
+    (tmp_path / "offset_op.txt").write_text("out = 1.168\nrefs = 1.2\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\n")
+    figures = measure.bench_offset(tmp_path, 27.0)
+    assert figures["vos_mv"] == pytest.approx(-1.0)
+
+
+def test_testmode_difference_is_a_magnitude(tmp_path):
+    (tmp_path / "testmode_normal.txt").write_text("out = 1.2032\nrefs = 1.2\n")
+    (tmp_path / "testmode_short.txt").write_text("atest = 1.1872\nrefs = 1.2\n")
+    figures = measure.bench_testmode(tmp_path, 27.0)
+    assert figures["dvos_uv"] == pytest.approx(500.0)
+
+
+# --------------------------------------------------------------------------
+# System checks
+# --------------------------------------------------------------------------
+def system_table(overlap=False, stress=False, gain=32.0, short_gate_low=False):
+    time = np.linspace(0, 100e-6, 1001)
+    rail = 2.8
+    table = {"time": time}
+    names = ["v(out)", "v(refs)", "v(inps)", "v(inns)", "v(atest)", "v(atest_in)",
+             "v(atis)", "v(inp)", "v(inn)", "v(vdda)"]
+    for name in names:
+        table[name] = np.zeros_like(time)
+    table["v(refs)"][:] = 1.2
+    table["v(vdda)"][:] = 3.3
+    table[measure.LOOP.format("vsw")] = np.full_like(time, rail)
+    table[measure.LOOP.format("lp")] = np.zeros_like(time)
+    table[measure.LOOP.format("ln")] = np.zeros_like(time)
+    for gate in ("gsn_p", "gsn_n"):
+        table[measure.TMUX.format(gate)] = np.full_like(time, rail)
+    for gate in ("gst_p", "gst_n", "gtb"):
+        table[measure.TMUX.format(gate)] = np.zeros_like(time)
+    table[measure.TMUX.format("gtbb")] = np.full_like(time, rail)
+    for tap in (4, 8, 16, 32):
+        table[measure.LOOP.format(f"t{tap}")] = np.full_like(time, rail if tap == 32 else 0.0)
+        for side in ("p", "n"):
+            table[measure.CORE.format(f"t{side}{tap}")] = np.zeros_like(time)
+    table[measure.CORE.format("gp")] = np.zeros_like(time)
+    table[measure.CORE.format("gn")] = np.zeros_like(time)
+
+    # two gain points, -10 mV then +10 mV
+    second = time >= 50e-6
+    table["v(inps)"][:] = np.where(second, 0.01, -0.01)
+    table["v(out)"][:] = 1.2 + gain * table["v(inps)"]
+    if overlap:
+        window = (time > 60e-6) & (time < 61e-6)
+        table[measure.TMUX.format("gst_p")][window] = 1.0
+    if stress:
+        table["v(inp)"][700] = -0.9
+    if short_gate_low:
+        table[measure.TMUX.format("gsn_n")][900:] = 0.1
+    return table
+
+
+SCHEDULE = {"stop": 100e-6, "checks": [
+    {"kind": "gain", "label": "gain 32", "gain": 32, "windows": [[40e-6, 48e-6], [90e-6, 98e-6]]},
+    {"kind": "mode", "label": "normal", "mode": "normal", "tbus": False, "window": [90e-6, 98e-6]},
+]}
+
+
+def test_system_clean_case_passes():
+    failures, gain_error, stress = measure.system_checks(system_table(), SCHEDULE)
+    assert failures == []
+    assert gain_error == pytest.approx(0.0, abs=1e-9)
+    assert stress == pytest.approx(2.8)
+
+
+def test_system_overlap_counts_once():
+    failures, _, _ = measure.system_checks(system_table(overlap=True), SCHEDULE)
+    assert len(failures) == 1 and "both above" in failures[0]
+
+
+def test_system_oxide_stress_fails():
+    failures, _, stress = measure.system_checks(system_table(stress=True), SCHEDULE)
+    assert stress == pytest.approx(3.7)
+    assert len(failures) == 1 and "gate oxide" in failures[0]
+
+
+def test_system_gain_error_two_percent_fails():
+    failures, gain_error, _ = measure.system_checks(system_table(gain=32.64), SCHEDULE)
+    assert gain_error == pytest.approx(2.0)
+    assert len(failures) == 1
+
+
+def test_system_wrong_mode_fails():
+    failures, _, _ = measure.system_checks(system_table(short_gate_low=True), SCHEDULE)
+    assert len(failures) == 1 and "gsn_n" in failures[0]
+
+
+def test_system_unknown_check_fails():
+    schedule = {"stop": 100e-6, "checks": [{"kind": "dance", "label": "x"}]}
+    with pytest.raises(measure.MeasureError):
+        measure.system_checks(system_table(), schedule)
+
+
+def test_main_without_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "offset"]) == 1
+
+
+def test_main_with_garbled_input_fails(tmp_path, monkeypatch):
+    (tmp_path / "offset_op.txt").write_text("out = 1.2\nthis line is garbled\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "offset", str(tmp_path)]) == 1
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "offset_op.txt").write_text("out = 1.2096\nrefs = 1.2\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "offset", str(tmp_path)]) == 0
+    assert "vos_mv = 0.3" in capsys.readouterr().out
+
+
+# --------------------------------------------------------------------------
+# Start-up
+# --------------------------------------------------------------------------
+def ramp_case(folder, tag, ramp, reach, end):
+    time = np.concatenate([np.linspace(0, ramp, 101),
+                           ramp + np.linspace(0, 60e-6, 601)[1:]])
+    current = np.where(time < ramp + reach, 1e-6, end)
+    lines = ["time isense"] + [f"{t:.9e} {i:.9e}" for t, i in zip(time, current)]
+    (folder / f"startup_{tag}.txt").write_text("\n".join(lines) + "\n")
+    (folder / f"startup_{tag}_ramp.txt").write_text(f"ramp = {ramp}\n")
+
+
+@pytest.mark.parametrize("reaches", [(2e-6, 7e-6), (7e-6, 2e-6)])
+def test_startup_worst_of_two_ramps(tmp_path, reaches):
+    (tmp_path / "startup_ref.txt").write_text("iref = 5e-6\n")
+    ramp_case(tmp_path, "fast", 1e-6, reaches[0], 5e-6)
+    ramp_case(tmp_path, "slow", 1e-3, reaches[1], 5e-6)
+    figures = measure.bench_startup(tmp_path, 27.0)
+    assert figures["t_start_us"] == pytest.approx(7.0, abs=0.11)
+    assert figures["i_end_err_pct"] == pytest.approx(0.0)
+
+
+def test_startup_reached_during_the_ramp_reads_zero(tmp_path):
+    (tmp_path / "startup_ref.txt").write_text("iref = 5e-6\n")
+    ramp_case(tmp_path, "fast", 1e-6, -0.5e-6, 5e-6)
+    ramp_case(tmp_path, "slow", 1e-3, -1e-4, 5e-6)
+    assert measure.bench_startup(tmp_path, 27.0)["t_start_us"] == 0.0
+
+
+@pytest.mark.parametrize("ends", [(5.5e-6, 5.15e-6), (5.15e-6, 5.5e-6)])
+def test_startup_end_error_worst_in_both_orders(tmp_path, ends):
+    (tmp_path / "startup_ref.txt").write_text("iref = 5e-6\n")
+    ramp_case(tmp_path, "fast", 1e-6, 1e-6, ends[0])
+    ramp_case(tmp_path, "slow", 1e-3, 1e-6, ends[1])
+    assert measure.bench_startup(tmp_path, 27.0)["i_end_err_pct"] == pytest.approx(10.0)
+
+
+def test_startup_dead_bias_fails(tmp_path):
+    (tmp_path / "startup_ref.txt").write_text("iref = 5e-6\n")
+    ramp_case(tmp_path, "fast", 1e-6, 1.0, 1e-11)
+    ramp_case(tmp_path, "slow", 1e-3, 1.0, 1e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(tmp_path, 27.0)
+
+
+def test_startup_reference_in_the_dead_state_fails(tmp_path):
+    (tmp_path / "startup_ref.txt").write_text("iref = 1e-11\n")
+    ramp_case(tmp_path, "fast", 1e-6, 1.0, 1e-11)
+    ramp_case(tmp_path, "slow", 1e-3, 1.0, 1e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(tmp_path, 27.0)
+
+
+# --------------------------------------------------------------------------
+# Gain over common mode
+# --------------------------------------------------------------------------
+def sweep_table(gains, differences=(-0.02, 0.02)):
+    rows = {"out": [], "refs": [], "inps": [], "inns": []}
+    for difference in differences:
+        for common, gain in gains.items():
+            rows["out"].append(1.2 + gain * difference)
+            rows["refs"].append(1.2)
+            rows["inps"].append(common + difference)
+            rows["inns"].append(common)
+    return {name: np.array(values) for name, values in rows.items()}
+
+
+def test_gain_per_common_mode():
+    table = sweep_table({0.0: 32.0, 0.5: 31.68, -0.2: 32.32})
+    gains = measure.gains_by_common_mode(table, -0.02, 0.02)
+    assert gains[0.0] == pytest.approx(32.0)
+    assert gains[0.5] == pytest.approx(31.68)
+    assert gains[-0.2] == pytest.approx(32.32)
+
+
+def test_gain_bench_worst_over_common_mode(tmp_path):
+    for name, gains in (("gain_up", {0.0: 32.0, 0.25: 31.68}),
+                        ("gain_down", {0.0: 32.0, -0.2: 32.16})):
+        table = sweep_table(gains)
+        lines = ["v-sweep out refs inps inns"]
+        for index in range(len(table["out"])):
+            lines.append(" ".join(f"{table[key][index]:.9e}" for key in
+                                  ("inns", "out", "refs", "inps", "inns")))
+        (tmp_path / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    leak = sweep_table({0.0: 4.0, -0.2: 3.96}, differences=(-0.25, -0.05))
+    lines = ["v-sweep out refs inps inns"]
+    for index in range(len(leak["out"])):
+        lines.append(" ".join(f"{leak[key][index]:.9e}" for key in
+                              ("inps", "out", "refs", "inps", "inns")))
+    (tmp_path / "gain_leak.txt").write_text("\n".join(lines) + "\n")
+    figures = measure.bench_gain(tmp_path, 27.0)
+    assert figures["gain_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_err_vcm_pct"] == pytest.approx(1.0)
+    assert figures["gain_err_leak_g4_pct"] == pytest.approx(1.0)
+
+
+def test_gain_sweep_missing_point_fails():
+    table = sweep_table({0.0: 32.0}, differences=(-0.02,))
+    with pytest.raises(measure.MeasureError):
+        measure.gains_by_common_mode(table, -0.02, 0.02)
