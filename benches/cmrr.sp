@@ -13,12 +13,21 @@ XDUT vdda 0 vddd inp inn ref out atest_in atest
 set numdgt = 10
 set wr_vecnames
 set wr_singlescale
-dc VINN -0.2 0.5 0.05
+* Both halves of the sweep start from V_cm = 0 V, because a fresh
+* operating point at -0.2 V fails at ff_hot in some samples.
+dc VINN 0 -0.2 -0.05
 let out = v(out)
 let refs = v(refs)
 let cs = v(xdut.xloop.xcore.cs)
 let fa = v(xdut.xloop.xcore.fa)
 let fb = v(xdut.xloop.xcore.fb)
-wrdata cmrr_sweep.txt out refs cs fa fb
+wrdata cmrr_sweep_low.txt out refs cs fa fb
+dc VINN 0 0.5 0.05
+let out = v(out)
+let refs = v(refs)
+let cs = v(xdut.xloop.xcore.cs)
+let fa = v(xdut.xloop.xcore.fa)
+let fb = v(xdut.xloop.xcore.fb)
+wrdata cmrr_sweep_high.txt out refs cs fa fb
 .endc
 .end

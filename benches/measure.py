@@ -21,6 +21,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 GAIN_NOMINAL = 32.0
+REF_SOURCE_V = 1.2
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w().:\-]*)\s*=\s*(\S+)\s*$")
 
 
@@ -90,6 +91,18 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"missing column {name}")
     return table[name]
+
+
+def check_reference(values, where):
+    """Fail where the REF source does not read 1.2 V.
+
+    ngspice can leave rows of zeros in a DC sweep whose points it did not
+    solve, with no error; the REF source node shows them.
+    """
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    if np.any(np.abs(values - REF_SOURCE_V) > 1e-6):
+        raise MeasureError(f"{where}: REF source away from {REF_SOURCE_V} V, "
+                           "so some points were not solved")
 
 
 # --------------------------------------------------------------------------
@@ -207,8 +220,9 @@ def at_frequency(frequency, value, target):
 # --------------------------------------------------------------------------
 def bench_offset(folder, temp_c):
     out, refs = need(read_values(folder / "offset_op.txt"), "out", "refs")
-    source, drain_p, drain_n = need(read_values(folder / "offset_margin.txt"),
-                                    "cs", "fa", "fb")
+    source, drain_p, drain_n, margin_refs = need(
+        read_values(folder / "offset_margin.txt"), "cs", "fa", "fb", "refs")
+    check_reference([refs, margin_refs], "offset")
     return {"vos_mv": (out - refs) / GAIN_NOMINAL * 1e3,
             "vsd_margin_mv": vsd_margin_mv(source, (drain_p, drain_n), temp_c)}
 
@@ -219,6 +233,7 @@ def gains_by_common_mode(table, low, high):
     The table holds out, refs, inps and inns; low and high are the two
     differential inputs read at every common mode (INN).
     """
+    check_reference(column(table, "refs"), "gain sweep")
     out = column(table, "out") - column(table, "refs")
     common = column(table, "inns")
     difference = column(table, "inps") - common
@@ -255,13 +270,18 @@ def bench_gain(folder, temp_c):
 
 
 def bench_cmrr(folder, temp_c):
-    table = read_table(folder / "cmrr_sweep.txt")
-    sweep = column(table, "v-sweep")
-    output = column(table, "out") - column(table, "refs")
+    low = read_table(folder / "cmrr_sweep_low.txt")
+    high = read_table(folder / "cmrr_sweep_high.txt")
+
+    def joined(name):
+        return np.concatenate([column(low, name), column(high, name)])
+
+    check_reference(joined("refs"), "cmrr sweep")
+    sweep = joined("v-sweep")
+    output = joined("out") - joined("refs")
     margins = [vsd_margin_mv(source, (drain_p, drain_n), temp_c)
-               for source, drain_p, drain_n in zip(column(table, "cs"),
-                                                   column(table, "fa"),
-                                                   column(table, "fb"))]
+               for source, drain_p, drain_n in zip(joined("cs"), joined("fa"),
+                                                   joined("fb"))]
     return {"cmrr_db": cmrr_db(sweep, output, GAIN_NOMINAL),
             "vsd_margin_mv": min(margins)}
 

@@ -17,13 +17,15 @@ let refs = v(refs)
 print out refs > offset_op.txt
 
 * pair headroom at V_cm -0.2 V, negative full scale
-alterparam vcm = -0.2
-alterparam vdiff = -0.031
-reset
-op
-let cs = v(xdut.xloop.xcore.cs)
-let fa = v(xdut.xloop.xcore.fa)
-let fb = v(xdut.xloop.xcore.fb)
-print cs fa fb > offset_margin.txt
+* The input steps to -31 mV and the common mode walks down from 0 V in one
+* nested DC sweep, because a fresh operating point at -0.2 V fails at
+* ff_hot in some samples.
+dc VINP 0 -0.031 -0.031 VINN 0 -0.2 -0.01
+let last = length(v(out)) - 1
+let cs = v(xdut.xloop.xcore.cs)[last]
+let fa = v(xdut.xloop.xcore.fa)[last]
+let fb = v(xdut.xloop.xcore.fb)[last]
+let refs = v(refs)[last]
+print cs fa fb refs > offset_margin.txt
 .endc
 .end

@@ -109,6 +109,41 @@ def test_cmrr_without_change_fails():
         measure.cmrr_db(np.linspace(0, 1, 5), np.ones(5), 32.0)
 
 
+def write_sweep(path, levels, outputs):
+    lines = ["v-sweep out refs cs fa fb"]
+    lines += [f"{level} {out} 1.2 1.4 0.5 0.5" for level, out in zip(levels, outputs)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_cmrr_bench_joins_both_halves(tmp_path):
+    # 1 mV at the output only on the high half: 20 log10(32 * 0.7 / 1e-3)
+    write_sweep(tmp_path / "cmrr_sweep_low.txt", [0.0, -0.1, -0.2], [1.2, 1.2, 1.2])
+    write_sweep(tmp_path / "cmrr_sweep_high.txt", [0.0, 0.25, 0.5], [1.2, 1.2005, 1.201])
+    figures = measure.bench_cmrr(tmp_path, 27.0)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(32 * 0.7 / 1e-3))
+
+
+def test_cmrr_bench_rows_of_zeros_fail(tmp_path):
+    write_sweep(tmp_path / "cmrr_sweep_low.txt", [0.0, -0.1, -0.2], [1.2, 1.2, 1.2])
+    (tmp_path / "cmrr_sweep_high.txt").write_text(
+        "v-sweep out refs cs fa fb\n0 1.2 1.2 1.4 0.5 0.5\n0.25 0 0 0 0 0\n0.5 0 0 0 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_cmrr(tmp_path, 27.0)
+
+
+def test_offset_unsolved_margin_point_fails(tmp_path):
+    (tmp_path / "offset_op.txt").write_text("out = 1.168\nrefs = 1.2\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 0\nfa = 0\nfb = 0\nrefs = 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_offset(tmp_path, 27.0)
+
+
+def test_cmrr_bench_without_low_half_fails(tmp_path):
+    write_sweep(tmp_path / "cmrr_sweep_high.txt", [0.0, 0.25, 0.5], [1.2, 1.2005, 1.201])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_cmrr(tmp_path, 27.0)
+
+
 @pytest.mark.parametrize("drains", [(0.45, 0.5), (0.5, 0.45)])
 def test_pair_margin_takes_the_worse_side(drains):
     margin = measure.vsd_margin_mv(0.8, drains, 27.0)
@@ -229,7 +264,7 @@ def test_value_at_frequency_log_interpolated():
 
 def test_offset_is_signed_and_input_referred(tmp_path):
     (tmp_path / "offset_op.txt").write_text("out = 1.168\nrefs = 1.2\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
     figures = measure.bench_offset(tmp_path, 27.0)
     assert figures["vos_mv"] == pytest.approx(-1.0)
 
@@ -332,14 +367,14 @@ def test_main_without_folder_fails(monkeypatch, capsys):
 
 def test_main_with_garbled_input_fails(tmp_path, monkeypatch):
     (tmp_path / "offset_op.txt").write_text("out = 1.2\nthis line is garbled\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "offset", str(tmp_path)]) == 1
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "offset_op.txt").write_text("out = 1.2096\nrefs = 1.2\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\n")
+    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "offset", str(tmp_path)]) == 0
     assert "vos_mv = 0.3" in capsys.readouterr().out

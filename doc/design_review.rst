@@ -1,0 +1,145 @@
+==========================================
+ledgersense design review
+==========================================
+
+1 Findings on the plan
+======================
+
+The plan was broken by working concrete cases through it before any circuit
+existed. The table below keeps each finding in short form: the case that fails,
+its severity, the fix that the circuit carries (or the reason for none) and the
+bench or run that covers it. Figures quoted as measured come from the schematic
+runs named in the README, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gain 32: an input switch of about 130 Ω in series with the 9.1 kΩ input
+       leg reads the gain 1.4% low, and more at high V_cm and when hot.
+     - high
+     - Sn is 600u/0.45u (ng=30), at most 7.1 Ω at every corner. The first
+       strip of each ladder is shortened by the typical 4 Ω. St is sized by
+       its leakage instead (case S2 below), because it carries only the 4 µA
+       ladder current in test mode.
+     - gain bench at every corner, with the gain swept over V_cm
+       (row gain_error_vcm)
+   * - R2
+     - Gain 32 offset: sinks near weak inversion with folding nodes at 0.2 V
+       push the offset sigma to 1.02 mV.
+     - high
+     - Pair n-well at VDDA, folding nodes near 0.5 V, sinks 30u/12u in
+       strong inversion, mirror 20u/15u (300 µm² a side).
+     - offset bench, 30 samples at every corner; the pair's Vsd margin with
+       its gates at -0.19 V (row pair_vsd_margin)
+   * - R3
+     - FORCE returns ladder P's current through ATEST_IN's 100 Ω and ladder
+       N's through INN's 1 Ω, so an offset read under FORCE is 0.4 mV off.
+     - high
+     - The offset is read under SHORT, where both ladders share ATEST_IN.
+       FORCE serves only the gain slope.
+     - testmode bench (SHORT) at every corner; FORCE slope checked in the
+       system bench; the test program is not built yet
+   * - R4
+     - Gain 4, ff_hot: the 48 kΩ tap node with 0.6 to 0.7 pF gives a pole
+       near 4 MHz and the phase margin falls to 52 to 59°.
+     - medium
+     - R_T is 300 kΩ (33 units of 9.08 kΩ). Lead capacitors of 0.29 pF from
+       OUT to the (-) gate and REF to the (+) gate.
+     - stability bench at every corner (row pm_g4)
+   * - R5
+     - Gain 4 with TBUS on: OUT sees 15 pF and the phase margin drops to
+       about 42°.
+     - medium
+     - Second stage sized for 15 pF (100 µA, gm near 0.7 mS), nulling
+       resistor placing the zero near the output pole.
+     - stability bench with the test bus on (row pm_g4_tbus)
+   * - R6
+     - VDDA at 3.6 V and INP at -0.45 V put 4.05 V across an input switch's
+       gate oxide.
+     - medium
+     - Every switch gate swings to VSW, a flipped-voltage-follower rail
+       0.45 to 0.61 V below VDDA, from ls_lshift.
+     - system bench prints the worst switch Vgs and Vgd (row switch_oxide)
+   * - R7
+     - Gain 4, 125 C, V_cm -0.2 V: an unselected tap at -0.4 V leaks into
+       the selected tap through a switch with its gate at 0 V.
+     - medium
+     - Each tap switch is a T of two 1u/5u halves, and an off half holds its
+       gate on its own outer terminal. See failures F1 and F2.
+     - leakage case in the gain bench (row gain_error_tap_leak)
+   * - R8
+     - RST_N mid-frame or a short frame switches Sn on and St off at once,
+       tying ATEST_IN to INP for 7 to 20 ns.
+     - medium
+     - Interlock in ls_tmux: a gate rises only after its partner's gate has
+       stayed below one NMOS threshold through a delay. The smallest gap
+       found was 41.6 ns.
+     - system bench, overlap above 0.3 V on every mode change
+   * - R9
+     - ss, -40 C, VDDD 1.08 V, VDDA 3.6 V: the shifter's pull-down works
+       against a stronger latch PMOS.
+     - medium
+     - Shifter pull-downs sized for at least 3x margin. A block run of
+       ls_lshift at that point showed 6.7x.
+     - the crossing runs outside CI are not all run yet (pending item
+       crossings)
+   * - R10
+     - CMRR stretch: the REF term alone is 79.6 dB, so the worst of 30
+       samples is near 72 dB.
+     - low
+     - None in the first cut; a 1 kΩ rppd at the top of ladder N is the
+       lever if the stretch is wanted.
+     - cmrr bench, stretch row printed
+   * - R11
+     - The REF term of the gain error was booked as ε/2.
+     - low
+     - Budget corrected to ε/(2(1+G)).
+     - gain bench
+
+2 Cases from the second review
+==============================
+
+Three further cases were found by reading the plan. Each was run at the
+smallest scope that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A start-up circuit that injects too little leaves the bias dead. Its
+       final current is then leakage, and a time to 95% of that current
+       reads 0 µs.
+     - high
+     - The startup bench takes the final current from a separate operating
+       point in the conducting state and prints how far the current at the
+       end of each ramp lies from it.
+     - row startup_final (at most 5%) at every corner
+   * - S2
+     - Normal mode, ff_hot, INP at -0.45 V with ATEST_IN at 0 V: an off St of
+       W/L 800 conducts 0.15 to 0.5 mA into LP.
+     - medium
+     - St is 36u/0.45u (W/L 80, at most 94 Ω). At ff_hot it still passes
+       about 89 µA in this case, which moves the gain-4 reading by less than
+       0.09%.
+     - system bench, gain 4 with INP at -0.45 V and ATEST_IN at 0 V, inside
+       system.gain_err_max_pct
+   * - S3
+     - A signed error passes a row that has only a maximum.
+     - medium
+     - gain_err_pct, gain_err_max_pct and dvos_uv are printed as magnitudes,
+       and the worst case is picked by magnitude. gain_diff_pct follows the
+       same rule when the model bench is built.
+     - tests/test_measure.py, with negative errors in both orders
