@@ -434,24 +434,23 @@ def system_checks(table, schedule):
     def mean(name, window):
         return window_mean(table, name, window)
 
+    def slope(check, source):
+        (low, high) = check["windows"]
+        return gain_two_point(mean("v(out)", low) - mean("v(refs)", low),
+                              mean(source, low) - mean("v(inns)", low),
+                              mean("v(out)", high) - mean("v(refs)", high),
+                              mean(source, high) - mean("v(inns)", high))
+
     for check in schedule["checks"]:
         kind, label = check["kind"], check["label"]
         if kind == "gain":
-            (low, high) = check["windows"]
-            gain = gain_two_point(mean("v(out)", low) - mean("v(refs)", low),
-                                  mean("v(inps)", low) - mean("v(inns)", low),
-                                  mean("v(out)", high) - mean("v(refs)", high),
-                                  mean("v(inps)", high) - mean("v(inns)", high))
+            gain = slope(check, "v(inps)")
             error = gain_error_pct(gain, check["gain"])
             gain_errors.append(error)
             if error > GAIN_LIMIT_PCT:
                 failures.append(f"{label}: gain {gain:.4f}, error {error:.3f} %")
         elif kind == "force_gain":
-            (low, high) = check["windows"]
-            gain = gain_two_point(mean("v(out)", low) - mean("v(refs)", low),
-                                  mean("v(atis)", low) - mean("v(inns)", low),
-                                  mean("v(out)", high) - mean("v(refs)", high),
-                                  mean("v(atis)", high) - mean("v(inns)", high))
+            gain = slope(check, "v(atis)")
             error = gain_error_pct(gain, check["gain"])
             if error > GAIN_LIMIT_PCT:
                 failures.append(f"{label}: slope {gain:.4f}, error {error:.3f} %")

@@ -88,8 +88,12 @@ runs named in the README, section 3.
      - medium
      - Shifter pull-downs sized for at least 3x margin. A block run of
        ls_lshift at that point showed 6.7x.
-     - the crossing runs outside CI are not all run yet (pending item
-       crossings)
+     - the system bench, run once outside CI at both crossings with
+       ``signoff sim signoff/ledgersense.toml system --corner ss_cold --at
+       vdd=3.6`` and ``--corner ff_hot --at vdd=3.0``: 0 failures, worst gain
+       error 0.080% and 0.088%, worst oxide voltage 3.47 V and 2.96 V. The
+       crossings of passives against transistors are not run yet (pending
+       item crossings).
    * - R10
      - CMRR stretch: the REF term alone is 79.6 dB, so the worst of 30
        samples is near 72 dB.

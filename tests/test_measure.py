@@ -23,13 +23,6 @@ def test_values_read():
     assert values["refs"] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("name", ["values_garbled.txt", "values_empty.txt",
-                                  "values_nan.txt", "no_such_file.txt"])
-def test_values_bad_input_fails(name):
-    with pytest.raises(measure.MeasureError):
-        measure.read_values(CASES / name)
-
-
 def test_missing_value_fails():
     with pytest.raises(measure.MeasureError):
         measure.need({"out": 1.0}, "out", "refs")
@@ -41,11 +34,16 @@ def test_table_read():
     assert table["i(vdda)"][1] == pytest.approx(-1.5e-4)
 
 
-@pytest.mark.parametrize("name", ["table_ragged.txt", "table_text.txt",
-                                  "table_short.txt", "no_such_file.txt"])
-def test_table_bad_input_fails(name):
+BAD_INPUTS = [("read_values", name) for name in ("values_garbled.txt", "values_empty.txt",
+                                                  "values_nan.txt", "no_such_file.txt")]
+BAD_INPUTS += [("read_table", name) for name in ("table_ragged.txt", "table_text.txt",
+                                                 "table_short.txt", "no_such_file.txt")]
+
+
+@pytest.mark.parametrize("reader, name", BAD_INPUTS)
+def test_bad_input_fails(reader, name):
     with pytest.raises(measure.MeasureError):
-        measure.read_table(CASES / name)
+        getattr(measure, reader)(CASES / name)
 
 
 # --------------------------------------------------------------------------
@@ -417,16 +415,10 @@ def test_startup_end_error_worst_in_both_orders(tmp_path, ends):
     assert measure.bench_startup(tmp_path, 27.0)["i_end_err_pct"] == pytest.approx(10.0)
 
 
-def test_startup_dead_bias_fails(tmp_path):
-    (tmp_path / "startup_ref.txt").write_text("iref = 5e-6\n")
-    ramp_case(tmp_path, "fast", 1e-6, 1.0, 1e-11)
-    ramp_case(tmp_path, "slow", 1e-3, 1.0, 1e-11)
-    with pytest.raises(measure.MeasureError):
-        measure.bench_startup(tmp_path, 27.0)
-
-
-def test_startup_reference_in_the_dead_state_fails(tmp_path):
-    (tmp_path / "startup_ref.txt").write_text("iref = 1e-11\n")
+@pytest.mark.parametrize("reference", [5e-6, 1e-11],
+                         ids=["dead bias", "reference in the dead state"])
+def test_startup_dead_bias_fails(tmp_path, reference):
+    (tmp_path / "startup_ref.txt").write_text(f"iref = {reference}\n")
     ramp_case(tmp_path, "fast", 1e-6, 1.0, 1e-11)
     ramp_case(tmp_path, "slow", 1e-3, 1.0, 1e-11)
     with pytest.raises(measure.MeasureError):

@@ -77,12 +77,33 @@ normal mode.
 
 The table below gives the worst figure over the three corners (tt 3.3 V 27 C,
 ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C) from `signoff run
-signoff/ledgersense.toml`. Every figure comes from the schematic, simulated
-with the kit's junction areas and estimated wire loads. No layout is drawn
-yet, so none comes from an extracted netlist, and the Verilog-A model does not
-exist yet.
+signoff/ledgersense.toml` on this revision, which writes the full table to
+build/signoff/ledgersense/spec/table.md. Every figure comes from the
+schematic, simulated with the kit's junction areas and estimated wire loads.
+No layout is drawn yet, so none comes from an extracted netlist, and the
+Verilog-A model does not exist yet. The run ends in SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Input offset at gain 32, sigma of 30 samples | ≤ 1.0 mV | 0.776 mV | ff_hot |
+| Gain error at gain 32 | ≤ 1.0% | 0.022% | ff_hot |
+| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.027% | ff_hot |
+| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.080% | ss_cold |
+| DC CMRR at gain 32, worst of 30 samples | ≥ 60 dB | 69.7 dB | ff_hot, sample 8 |
+| Phase margin at gain 4 | ≥ 55° | 73.1° | ff_hot |
+| Phase margin at gain 4, test bus on | ≥ 55° | 67.6° | ff_hot |
+| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 116 kHz | ss_cold |
+| Test-mode offset less normal-mode offset | ≤ 100 µV | 4.8 µV | ss_cold |
+| VDDA supply current, zero input | ≤ 350 µA | 161 µA | tt |
+| Whole circuit, failed checks | 0 | 0 | tt |
+| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.089% | ff_hot |
+| Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.45 V | ff_hot |
+| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot |
+| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all |
+| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot |
+| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 49.5 nV/√Hz, missed | tt |
+| DC CMRR, worst of 30 samples (stretch) | ≥ 80 dB | 69.7 dB, missed | ff_hot, sample 8 |
+| Model gain against transistors | ≤ 0.2% | not built | - |
 
 ## 4 Use
 
