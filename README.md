@@ -122,15 +122,22 @@ off. The run ends in SIGNOFF OPEN while items stand in signoff/pending, which
 `make test` prints.
 
 .ci/run installs make and the Python packages and then calls `make test`.
-CI_WALL_TIME
+On a clean clone with an empty HOME, .ci/run took 337 s of wall time on 8
+cores, of which the spec check of `signoff run` took 335 s.
 
 ## 5 Open items
 
 signoff/pending lists every row not met and every part not built yet: the drawn
 and extracted core, the Verilog-A model and its bench, the controller's full
 bench, reset test and OpenROAD flow, the test program, the four planted faults,
-the datasheet and the crossing runs. The noise stretch row is missed and gates
-nothing (section 3).
+the datasheet and the crossing runs. The noise and CMRR stretch rows are
+missed and gate nothing (section 3).
+
+At ff_hot some operating points of the offset, gain, cmrr, stability and
+testmode benches converge only through ngspice's transient fallback, and
+`signoff run` prints a note for each such bench. doc/failures.md (F3, F4)
+gives the cause as far as it was found and the settings that make every
+mismatch sample converge.
 
 doc/design_review.rst keeps the review of the plan with the bench that covers
 each finding, and doc/failures.md the design failures met so far.
