@@ -23,22 +23,22 @@ terminal sits at Vgs = 0. The leakage case now reads 0.06% at ff_hot.
 ## F3 Operating point fails at ff_hot
 
 The operating point of the whole circuit failed at ff_hot, or fell back to a
-transient operating point that took 20 to 50 s. The benches now set nodesets on the rail follower,
-the bias lines and the OTA's inner nodes (benches/bench_common.inc), and the
-configuration adds rshunt = 1e12. In the mismatch run at ff_hot, gmin and
+transient operating point that took 20 to 50 s. The benches now set
+nodesets on the rail follower, the bias lines and the OTA's inner nodes
+(benches/bench_common.inc), and the configuration adds rshunt = 1e12. In the mismatch run at ff_hot, gmin and
 source stepping still failed in about half of the samples, and the
 transient fallback stopped with "timestep too small" at its default 100 ns
-step. Replacing the rail follower with an ideal source made every sample
-converge, so the follower's loop is the hard part for Newton. The
-transient fallback now steps at 10 ns for 30 us (optran in
-signoff/ledgersense.toml), which solved every case tried.
+step. In the two samples tried, replacing the rail follower with an ideal
+source let Newton converge directly, so the follower's loop is the likely
+hard part. The transient fallback now steps at 10 ns for 30 us (optran in
+signoff/ledgersense.toml), and all 90 runs of each mismatch bench converge.
 
 ## F4 A DC sweep returns rows of zeros
 
 With the transient fallback set to ramp the supplies, a DC sweep that needed
 it at one point wrote zeros for that point and every later one, with no
 error. The CMRR figure was then read from one good point and zeros, and
-gave 53 to 65 dB in 8 of 30 samples at ff_hot. Supply ramping is now off,
+gave 53 to 65 dB in 12 of 30 samples at ff_hot, 8 of them below 60 dB. Supply ramping is now off,
 and the measurement script fails any sweep or operating point whose REF
 source node does not read 1.2 V. Both sweeps of the cmrr bench and the
 headroom point of the offset bench start at V_cm = 0 V and walk to -0.2 V.
