@@ -130,7 +130,9 @@ smallest scope that shows it.
      - The startup bench takes the final current from a separate operating
        point in the conducting state and prints how far the current at the
        end of each ramp lies from it.
-     - row startup_final (at most 5%) at every corner
+     - row startup_final (at most 5%) at every corner. A copy of ls_bias
+       with the injector's gate tied to VSSA was run once outside CI at tt
+       and ss_cold, and both startup rows failed there.
    * - S2
      - Normal mode, ff_hot, INP at -0.45 V with ATEST_IN at 0 V: an off St of
        W/L 800 conducts 0.15 to 0.5 mA into LP.
