@@ -49,8 +49,8 @@ xdst_n VSW VSSA TEST_NB gsn_n gst_n ls_tmux_drv
 * --------------------------------------------------------------------------
 xtb_n  OUT  gtb   ATEST VSSA sg13_hv_nmos w=45u l=0.45u ng=4  ; carries the low half of the OUT range
 xtb_p  OUT  gtbb  ATEST VDDA sg13_hv_pmos w=90u l=0.45u ng=8  ; carries the high half against a raised |Vth|
-xmgn   gtb  TBUSB VSSA  VSSA sg13_hv_nmos w=2u  l=0.45u ng=1  ; gate inverters
-xmgp   gtb  TBUSB VSW   VSW  sg13_hv_pmos w=4u  l=0.45u ng=1
-xmgbn  gtbb TBUS  VSSA  VSSA sg13_hv_nmos w=2u  l=0.45u ng=1
-xmgbp  gtbb TBUS  VSW   VSW  sg13_hv_pmos w=4u  l=0.45u ng=1
+xmgn   gtb  TBUSB VSSA  VSSA sg13_hv_nmos w=2u  l=0.45u ng=1  ; small, the test-bus gate switches only between readings
+xmgp   gtb  TBUSB VSW   VSW  sg13_hv_pmos w=4u  l=0.45u ng=1  ; twice the NMOS for hv PMOS mobility
+xmgbn  gtbb TBUS  VSSA  VSSA sg13_hv_nmos w=2u  l=0.45u ng=1  ; as xmgn
+xmgbp  gtbb TBUS  VSW   VSW  sg13_hv_pmos w=4u  l=0.45u ng=1  ; as xmgp
 .ends

@@ -8,8 +8,12 @@ ledgersense design review
 The plan was broken by working concrete cases through it before any circuit
 existed. The table below keeps each finding in short form: the case that fails,
 its severity, the fix that the circuit carries (or the reason for none) and the
-bench or run that covers it. Figures quoted as measured come from the schematic
-runs named in the README, section 3.
+bench or run that covers it. Every figure quoted here is from the schematic.
+Figures of the locked and project rows come from ``signoff run
+signoff/ledgersense.toml`` (README, section 3). The block figures (Sn and St
+resistance, St leakage, interlock gap, shifter margin) come from block
+testbenches of ls_tmux and ls_lshift that were run once while sizing. These
+testbenches are not kept in the repository, so CI does not repeat them.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +28,7 @@ runs named in the README, section 3.
      - Gain 32: an input switch of about 130 Ω in series with the 9.1 kΩ input
        leg reads the gain 1.4% low, and more at high V_cm and when hot.
      - high
-     - Sn is 600u/0.45u (ng=30), at most 7.1 Ω at every corner. The first
+     - Sn is 600u/0.45u (ng=30), at most 7.1 Ω at every corner (ls_tmux block run). The first
        strip of each ladder is shortened by the typical 4 Ω. St is sized by
        its leakage instead (case S2 below), because it carries only the 4 µA
        ladder current in test mode.
@@ -80,14 +84,15 @@ runs named in the README, section 3.
      - medium
      - Interlock in ls_tmux: a gate rises only after its partner's gate has
        stayed below one NMOS threshold through a delay. The smallest gap
-       found was 41.6 ns.
+       found was 41.6 ns (ls_tmux block run); the system bench
+       finds no overlap above 0.3 V at any corner.
      - system bench, overlap above 0.3 V on every mode change
    * - R9
      - ss, -40 C, VDDD 1.08 V, VDDA 3.6 V: the shifter's pull-down works
        against a stronger latch PMOS.
      - medium
      - Shifter pull-downs sized for at least 3x margin. A block run of
-       ls_lshift at that point showed 6.7x.
+       ls_lshift at that point showed 6.7x (schematic).
      - the system bench, run once outside CI at both crossings with
        ``signoff sim signoff/ledgersense.toml system --corner ss_cold --at
        vdd=3.6`` and ``--corner ff_hot --at vdd=3.0``: 0 failures, worst gain
@@ -138,7 +143,7 @@ smallest scope that shows it.
        W/L 800 conducts 0.15 to 0.5 mA into LP.
      - medium
      - St is 36u/0.45u (W/L 80, at most 94 Ω). At ff_hot it still passes
-       about 89 µA in this case, which moves the gain-4 reading by less than
+       about 89 µA in this case (ls_tmux block run), which moves the gain-4 reading by less than
        0.09%.
      - system bench, gain 4 with INP at -0.45 V and ATEST_IN at 0 V, inside
        system.gain_err_max_pct

@@ -1,12 +1,14 @@
 # ledgersense design failures
 
 Each note below records a failure met while building the first cut, with its
-cause and the fix that the circuit, bench or model now carries.
+cause and the fix that the circuit, bench or model now carries. Every figure
+is from the schematic, read from `signoff sim signoff/ledgersense.toml BENCH`
+at the corner named, unless the note names another run.
 
 ## F1 Tap switch leaks with its gate at VSSA
 
 The gain bench's leakage case (gain 4, ff_hot, V_cm -0.2 V, negative full
-scale) read a gain error of about 6%. Each off tap switch was a single NMOS
+scale) read a gain error of about 6% (gain bench, ff_hot). Each off tap switch was a single NMOS
 with its gate at VSSA. With the unselected taps near -0.4 V it sat at a
 positive Vgs close to the hot, fast threshold and leaked about 0.1 uA into
 the selected gate node, which shifted the OTA input.
@@ -18,7 +20,7 @@ gate node but opened one from every tap above it, so the leakage case still
 failed. The fix is a T-switch: each tap reaches its gate through two 1u/5u
 halves, and an off half holds its gate on its own outer terminal through a
 long clamp. Whichever way the voltage points, the half facing the lower
-terminal sits at Vgs = 0. The leakage case now reads 0.06% at ff_hot.
+terminal sits at Vgs = 0. The leakage case now reads 0.057% at ff_hot (gain bench).
 
 ## F3 Operating point fails at ff_hot
 
@@ -38,8 +40,8 @@ signoff/ledgersense.toml), and all 90 runs of each mismatch bench converge.
 With the transient fallback set to ramp the supplies, a DC sweep that needed
 it at one point wrote zeros for that point and every later one, with no
 error. The CMRR figure was then read from one good point and zeros, and
-gave 53 to 65 dB in 12 of 30 samples at ff_hot, 8 of them below 60 dB. Supply ramping is now off,
-and the measurement script fails any sweep or operating point whose REF
+gave 53 to 65 dB in 12 of 30 samples (cmrr bench, ff_hot, 30 samples), 8 of
+them below 60 dB. Supply ramping is now off, and the measurement script fails any sweep or operating point whose REF
 source node does not read 1.2 V. Both sweeps of the cmrr bench and the
 headroom point of the offset bench start at V_cm = 0 V and walk to -0.2 V.
 
