@@ -122,8 +122,8 @@ off. The run ends in SIGNOFF OPEN while items stand in signoff/pending, which
 `make test` prints.
 
 .ci/run installs make and the Python packages and then calls `make test`.
-On a clean clone with an empty HOME, .ci/run took 337 s of wall time on 8
-cores, of which the spec check of `signoff run` took 335 s.
+On a clean clone with an empty HOME, .ci/run took 367 s of wall time on 8
+cores, of which the spec check of `signoff run` took 365 s.
 
 ## 5 Open items
 
