@@ -2,12 +2,13 @@
 # Makefile : build, simulate and sign off ledgersense
 # ==========================================================================
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := offset gain cmrr stability bandwidth testmode supply startup noise system
+BENCHES := op offset gain cmrr stability bandwidth testmode supply startup noise system
 
-.PHONY: all rtl run test unit generated smoke signoff clean
+.PHONY: all rtl gds kit-rules run crossings test unit generated smoke signoff clean
 
-all: rtl
+all: rtl gds
 
 # --------------------------------------------------------------------------
 # Controller model for co-simulation
@@ -19,17 +20,34 @@ build/ls_ctrl.vvp: rtl/ls_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # --------------------------------------------------------------------------
+# Drawn core and the kit rules measured on it
+# --------------------------------------------------------------------------
+gds: build/gds/ls_core.gds
+
+build/gds/ls_core.gds: layout/ls_core.py cells/ls_core.spice
+	$(LAYOUT_PYTHON) layout/ls_core.py $@
+
+kit-rules: gds
+	$(PYTHON) layout/kit_rules.py build/gds/ls_core.gds ls_core
+
+# --------------------------------------------------------------------------
 # Whole circuit at tt, every bench once
 # --------------------------------------------------------------------------
-run: rtl
+run: rtl gds
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/ledgersense.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # --------------------------------------------------------------------------
+# Crossings, outside CI
+# --------------------------------------------------------------------------
+crossings: rtl gds
+	$(PYTHON) scripts/crossings.py
+
+# --------------------------------------------------------------------------
 # What CI runs
 # --------------------------------------------------------------------------
-test: rtl generated smoke unit signoff
+test: rtl gds generated smoke unit kit-rules signoff
 
 generated:
 	$(PYTHON) scripts/gen_ladder.py --check
@@ -41,7 +59,7 @@ smoke:
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+signoff: rtl gds
 	signoff lock
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -48,17 +48,3 @@ RNN    nns    norm_n 100
 RTP    tps    test_p 100
 RTN    tns    test_n 100
 RTB    tbs    tbus   100
-
-* Start the operating point near the circuit's own solution. Without it
-* gmin and source stepping both fail at ff_hot, mostly in the loop of the
-* switch-rail follower, and ngspice falls back to a transient operating
-* point that takes 20 to 50 s or fails.
-.nodeset v(out)=1.2 v(xdut.xloop.vsw)={vdd-0.5}
-.nodeset v(xdut.xloop.xcore.gp)=0.03 v(xdut.xloop.xcore.gn)=0.03
-.nodeset v(xdut.xloop.vbp)={vdd-1.1} v(xdut.xloop.vbn)=0.94
-.nodeset v(xdut.xloop.vbnc)=1.35 v(xdut.xloop.vbpc)={vdd-1.7}
-.nodeset v(xdut.xloop.v1)=0.85 v(xdut.xloop.xcore.cs)=1.4
-.nodeset v(xdut.xloop.xcore.fa)=0.5 v(xdut.xloop.xcore.fb)=0.5
-.nodeset v(xdut.xloop.xshift.fb)={vdd-0.9} v(xdut.xloop.xshift.gref)={vdd-1.35}
-.nodeset v(xdut.xloop.xshift.ref)={vdd-0.53} v(xdut.xloop.xshift.vdmp)={vdd-0.53}
-.nodeset v(xdut.xloop.xshift.bias)=0.9

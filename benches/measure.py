@@ -22,6 +22,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 GAIN_NOMINAL = 32.0
 REF_SOURCE_V = 1.2
+FULL_SCALE_V = 1.0
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w().:\-]*)\s*=\s*(\S+)\s*$")
 
 
@@ -198,6 +199,19 @@ def f3db_hz(frequency, response):
     return crossings[0][2]
 
 
+def line_deviation_pct(inputs, outputs, full_scale):
+    """Largest distance from the least-squares line, in % of full scale."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(inputs) != len(outputs) or len(inputs) < 3:
+        raise MeasureError("a line fit needs at least three points")
+    if np.ptp(inputs) <= 0.0:
+        raise MeasureError("the transfer curve has no input span")
+    slope, intercept = np.polyfit(inputs, outputs, 1)
+    residual = outputs - (slope * inputs + intercept)
+    return float(np.max(np.abs(residual))) / full_scale * 100.0
+
+
 def average(time, value, start):
     keep = time >= start
     if np.count_nonzero(keep) < 2:
@@ -323,6 +337,41 @@ def bench_testmode(folder, temp_c):
             "vos_short_mv": short * 1e3, "vos_normal_mv": normal * 1e3}
 
 
+def bench_stleak(folder, temp_c):
+    """ATEST_IN pin current and LP junction current at V_cm -0.2 V, INP -0.45 V.
+
+    iati is the ATEST_IN source's current and ilp the sum of the junction
+    currents on LP, positive from the substrate into LP.
+    """
+    table = read_table(folder / "stleak_sweep.txt")
+    check_reference(column(table, "refs"), "stleak sweep")
+    here = ((np.abs(column(table, "inns") + 0.2) < 1e-6)
+            & (np.abs(column(table, "inps") + 0.45) < 1e-6))
+    if np.count_nonzero(here) != 1:
+        raise MeasureError("no single point at V_cm -0.2 V with INP at -0.45 V")
+    index = int(np.nonzero(here)[0][0])
+    return {"iatest_ua": abs(column(table, "iati")[index]) * 1e6,
+            "ilp_junction_ua": column(table, "ilp")[index] * 1e6}
+
+
+def bench_nonlin(folder, temp_c):
+    """Gain-32 transfer over 0.95 of full scale against its straight line."""
+    reach = 0.95 * FULL_SCALE_V / GAIN_NOMINAL
+    inputs, outputs = [], []
+    for tag, sign in (("up", 1.0), ("down", -1.0)):
+        table = read_table(folder / f"nonlin_{tag}.txt")
+        check_reference(column(table, "refs"), f"nonlin {tag} sweep")
+        difference = column(table, "inps") - column(table, "inns")
+        if np.max(sign * difference) < 0.99 * reach:
+            raise MeasureError(f"nonlin {tag} sweep stops short of "
+                               f"{sign * reach * 1e3:.4g} mV")
+        inputs.append(difference)
+        outputs.append(column(table, "out") - column(table, "refs"))
+    return {"nonlin_pct": line_deviation_pct(np.concatenate(inputs),
+                                             np.concatenate(outputs),
+                                             FULL_SCALE_V)}
+
+
 def bench_supply(folder, temp_c):
     table = read_table(folder / "supply_tran.txt")
     time = column(table, "time")
@@ -345,12 +394,16 @@ def bench_noise(folder, temp_c):
 
 
 def start_time(time, current, reference, ramp):
-    """Time from the end of the ramp to 95% of the reference, clamped at 0."""
+    """Time from the end of the ramp to 95% of the reference, clamped at 0.
+
+    A bias that never gets there reads the whole window after the ramp,
+    which is a lower bound and fails the row.
+    """
     below = np.nonzero(current < 0.95 * reference)[0]
     if len(below) == 0:
         return 0.0
     if below[-1] == len(current) - 1:
-        raise MeasureError("bias current never reaches 95% of the reference")
+        return max(0.0, float(time[-1]) - ramp)
     return max(0.0, float(time[below[-1] + 1]) - ramp)
 
 
@@ -519,13 +572,49 @@ def bench_system(folder, temp_c):
             "oxide_max_v": stress}
 
 
+# --------------------------------------------------------------------------
+# Operating points
+# --------------------------------------------------------------------------
+FALLBACK_NOTE = "Transient op started"
+
+
+def fallback_count(folder):
+    """How often ngspice fell back to a transient operating point in run.log.
+
+    ngspice cannot be told to fail instead, and the fallback reports success
+    even where it ends in a state that is not the circuit's own.
+    """
+    log = pathlib.Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    text = log.read_text(errors="replace")
+    if not text.strip():
+        raise MeasureError(f"{log}: empty")
+    return text.count(FALLBACK_NOTE)
+
+
+def bench_op(folder, temp_c):
+    """Fresh operating points at gains 4 and 8 and three common modes."""
+    values = read_values(folder / "op_points.txt")
+    errors = []
+    for gain in (4, 8):
+        for tag in ("low", "zero", "high"):
+            out, refs = need(values, f"out_{gain}_{tag}", f"refs_{gain}_{tag}")
+            check_reference(refs, f"gain {gain}, {tag} common mode")
+            errors.append(abs(out - refs) * 1e3)
+    return {"fallbacks": fallback_count(folder), "out_err_max_mv": max(errors)}
+
+
 BENCHES = {
+    "op": bench_op,
     "offset": bench_offset,
     "gain": bench_gain,
     "cmrr": bench_cmrr,
     "stability": bench_stability,
     "bandwidth": bench_bandwidth,
     "testmode": bench_testmode,
+    "stleak": bench_stleak,
+    "nonlin": bench_nonlin,
     "supply": bench_supply,
     "noise": bench_noise,
     "startup": bench_startup,
@@ -552,6 +641,9 @@ def main(argv):
         if not folder:
             raise MeasureError("no folder given and SIGNOFF_DIR is not set")
         figures = BENCHES[argv[1]](pathlib.Path(folder), corner_temp())
+        if argv[1] != "op" and fallback_count(folder):
+            raise MeasureError("an operating point fell back to ngspice's "
+                               "transient, so the run is void")
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -43,24 +43,25 @@ XM10 v1   vbpc ma   VDDA sg13_hv_pmos w=10u l=2u
 * at VSSA leaks 0.1 uA at ff_hot from a tap at -0.4 V, and one with its gate
 * on the tap leaks from every tap above the gate node; both currents flow
 * through the selected tap and shift the OTA input.
-* Halves are 1u/5u: W/L 0.2 each keeps the pair at the resistance of one
-* 0.5u/5u switch, which the gain-4 phase margin was set with.
-XSP32A tp32 gap32 mp32  VSSA sg13_hv_nmos w=1u l=5u
-XSP32B mp32 gbp32 gp    VSSA sg13_hv_nmos w=1u l=5u
-XSP16A tp16 gap16 mp16  VSSA sg13_hv_nmos w=1u l=5u
-XSP16B mp16 gbp16 gp    VSSA sg13_hv_nmos w=1u l=5u
-XSP8A tp8  gap8  mp8   VSSA sg13_hv_nmos w=1u l=5u
-XSP8B mp8  gbp8  gp    VSSA sg13_hv_nmos w=1u l=5u
-XSP4A tp4  gap4  mp4   VSSA sg13_hv_nmos w=1u l=5u
-XSP4B mp4  gbp4  gp    VSSA sg13_hv_nmos w=1u l=5u
-XSN32A tn32 gan32 mn32  VSSA sg13_hv_nmos w=1u l=5u
-XSN32B mn32 gbn32 gn    VSSA sg13_hv_nmos w=1u l=5u
-XSN16A tn16 gan16 mn16  VSSA sg13_hv_nmos w=1u l=5u
-XSN16B mn16 gbn16 gn    VSSA sg13_hv_nmos w=1u l=5u
-XSN8A tn8  gan8  mn8   VSSA sg13_hv_nmos w=1u l=5u
-XSN8B mn8  gbn8  gn    VSSA sg13_hv_nmos w=1u l=5u
-XSN4A tn4  gan4  mn4   VSSA sg13_hv_nmos w=1u l=5u
-XSN4B mn4  gbn4  gn    VSSA sg13_hv_nmos w=1u l=5u
+* Halves are 4u/2u (W/L 2), a few kohm in all with the gate at VSW, so the
+* lead capacitor's pole through the switch stays above 1 MHz at gain 32.
+* The T keeps their off leakage small whatever their width.
+XSP32A tp32 gap32 mp32  VSSA sg13_hv_nmos w=4u l=2u
+XSP32B mp32 gbp32 gp    VSSA sg13_hv_nmos w=4u l=2u
+XSP16A tp16 gap16 mp16  VSSA sg13_hv_nmos w=4u l=2u
+XSP16B mp16 gbp16 gp    VSSA sg13_hv_nmos w=4u l=2u
+XSP8A tp8  gap8  mp8   VSSA sg13_hv_nmos w=4u l=2u
+XSP8B mp8  gbp8  gp    VSSA sg13_hv_nmos w=4u l=2u
+XSP4A tp4  gap4  mp4   VSSA sg13_hv_nmos w=4u l=2u
+XSP4B mp4  gbp4  gp    VSSA sg13_hv_nmos w=4u l=2u
+XSN32A tn32 gan32 mn32  VSSA sg13_hv_nmos w=4u l=2u
+XSN32B mn32 gbn32 gn    VSSA sg13_hv_nmos w=4u l=2u
+XSN16A tn16 gan16 mn16  VSSA sg13_hv_nmos w=4u l=2u
+XSN16B mn16 gbn16 gn    VSSA sg13_hv_nmos w=4u l=2u
+XSN8A tn8  gan8  mn8   VSSA sg13_hv_nmos w=4u l=2u
+XSN8B mn8  gbn8  gn    VSSA sg13_hv_nmos w=4u l=2u
+XSN4A tn4  gan4  mn4   VSSA sg13_hv_nmos w=4u l=2u
+XSN4B mn4  gbn4  gn    VSSA sg13_hv_nmos w=4u l=2u
 
 * --------------------------------------------------------------------------
 * Tap gate drivers
@@ -105,20 +106,22 @@ XCN4B gbn4  T4B gn   VSSA sg13_hv_nmos w=0.3u l=4u
 * --------------------------------------------------------------------------
 * Lead capacitors
 * --------------------------------------------------------------------------
-* 0.29 pF, about a quarter of the gate node: cancels the tap-node pole at
-* gain 4; 0.18 pF left 64 deg with the test bus on, 0.48 pF overcompensates
-XCLN OUT gn cap_cmim w=14u l=14u
-XCLP REF gp cap_cmim w=14u l=14u
+* 0.49 pF, set on the extracted core: cancels the tap-node pole at gain 4.
+* At ff_hot with the test bus on, 0.29 pF left 58.8 deg and 0.18 pF 51.1 deg.
+* Each reaches its gate behind a tap switch, so at gain 32 it adds a pole
+* near 1 / (2 pi 33 (R_th + R_sw) C); the few-kohm switches keep it high.
+XCLN OUT gn cap_cmim w=18u l=18u
+XCLP REF gp cap_cmim w=18u l=18u
 
 * ---- ladders: typed out by scripts/gen_ladder.py, do not edit ----
 * unit strip 70 um x 2 um = 9080.7 ohm, 33 units a ladder
 * P and N strips interleave one by one in the layout rows.
 
 * ladder P, LP to REF
-XRP01 LP     tp32   VSSA rppd w=2u l=69.969u   $ 1.00000 unit
-XRP02 tp32   tp16   VSSA rppd w=2u l=65.866u   $ 0.94118 unit
+XRP01 LP     tp32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit
+XRP02 tp32   tp16   VSSA rppd w=2u l=65.865u   $ 0.94118 unit
 XRP03 tp16   p3     VSSA rppd w=2u l=70.000u
-XRP04 p3     tp8    VSSA rppd w=2u l=50.709u   $ 0.72549 unit
+XRP04 p3     tp8    VSSA rppd w=2u l=50.710u   $ 0.72549 unit
 XRP05 tp8    p5     VSSA rppd w=2u l=70.000u
 XRP06 p5     p6     VSSA rppd w=2u l=70.000u
 XRP07 p6     tp4    VSSA rppd w=2u l=65.315u   $ 0.93333 unit
@@ -148,13 +151,13 @@ XRP30 p29    p30    VSSA rppd w=2u l=70.000u
 XRP31 p30    p31    VSSA rppd w=2u l=70.000u
 XRP32 p31    p32    VSSA rppd w=2u l=70.000u
 XRP33 p32    p33    VSSA rppd w=2u l=70.000u
-XRP34 p33    REF    VSSA rppd w=2u l=27.836u   $ 0.40000 unit
+XRP34 p33    REF    VSSA rppd w=2u l=27.835u   $ 0.40000 unit
 
 * ladder N, LN to OUT
-XRN01 LN     tn32   VSSA rppd w=2u l=69.969u   $ 1.00000 unit
-XRN02 tn32   tn16   VSSA rppd w=2u l=65.866u   $ 0.94118 unit
+XRN01 LN     tn32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit
+XRN02 tn32   tn16   VSSA rppd w=2u l=65.865u   $ 0.94118 unit
 XRN03 tn16   n3     VSSA rppd w=2u l=70.000u
-XRN04 n3     tn8    VSSA rppd w=2u l=50.709u   $ 0.72549 unit
+XRN04 n3     tn8    VSSA rppd w=2u l=50.710u   $ 0.72549 unit
 XRN05 tn8    n5     VSSA rppd w=2u l=70.000u
 XRN06 n5     n6     VSSA rppd w=2u l=70.000u
 XRN07 n6     tn4    VSSA rppd w=2u l=65.315u   $ 0.93333 unit
@@ -184,7 +187,7 @@ XRN30 n29    n30    VSSA rppd w=2u l=70.000u
 XRN31 n30    n31    VSSA rppd w=2u l=70.000u
 XRN32 n31    n32    VSSA rppd w=2u l=70.000u
 XRN33 n32    n33    VSSA rppd w=2u l=70.000u
-XRN34 n33    OUT    VSSA rppd w=2u l=27.836u   $ 0.40000 unit
+XRN34 n33    OUT    VSSA rppd w=2u l=27.835u   $ 0.40000 unit
 
 * dummies, one at each end of both rows
 XRD1 VSSA VSSA VSSA rppd w=2u l=70u

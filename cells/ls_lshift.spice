@@ -8,15 +8,19 @@
 * D high pulls x low through xmdt. D low pulls y low through xmdc, whose
 * gate sits at VDDD and whose source is the input itself, so the bit needs
 * no inverter in the VDDD domain. The input then sinks the latch current.
-.subckt ls_lshift_bit VDDD VSW VSSA D Q QB
+* The latch runs from VDDA and only the output inverters from VSW. A latch
+* on the switch rail made the operating point fail at every corner: its
+* regeneration loaded the rail while gmin and source stepping brought the
+* rail up, and no continuation step converged.
+.subckt ls_lshift_bit VDDD VDDA VSW VSSA D Q QB
 
 * input pair
 xmdt  x   D    VSSA VSSA sg13_hv_nmos w=4u   l=0.45u ng=1  ; beats the latch PMOS over 3x at ss, -40 C, VDDD 1.08 V
 xmdc  y   VDDD D    VSSA sg13_hv_nmos w=4u   l=0.45u ng=1  ; same as xmdt, both sides flip alike
 
 * latch
-xmlx  x   y    VSW  VSW  sg13_hv_pmos w=0.5u l=4u    ng=1  ; long and weak so the pull-down wins
-xmly  y   x    VSW  VSW  sg13_hv_pmos w=0.5u l=4u    ng=1  ; same as xmlx
+xmlx  x   y    VDDA VDDA sg13_hv_pmos w=0.5u l=4u    ng=1  ; long and weak, the pull-down still wins 4x at 3.6 V, ss, -40 C
+xmly  y   x    VDDA VDDA sg13_hv_pmos w=0.5u l=4u    ng=1  ; same as xmlx
 
 * outputs
 * The latch nodes rise slowly through the weak PMOS, so a small first
@@ -35,14 +39,13 @@ xmbp  QB  xb   VSW  VSW  sg13_hv_pmos w=4u   l=0.45u ng=1  ; as xmqp
 .subckt ls_lshift VDDD VDDA VSSA VSW D0 D1 D2 D3 D4 D5 D6 D7 D8 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8
 
 * --------------------------------------------------------------------------
-* Switch rail VSW = VDDA - (R2/R1)(VDDA - Vgs(mbias))
+* Switch rail VSW = VDDA - (R2/R1)(VDDA - Vgs(xmbias))
 * --------------------------------------------------------------------------
-* A flipped voltage follower copies node ref onto VSW. xmref and xmfol
-* carry the same current with their wells on their sources, so their Vgs
-* cancel. The drop is a ratio of matched strips times VDDA less one NMOS
-* Vgs, which holds it between 0.45 V and 0.61 V over corners and supply.
-* The follower only sources current, so a VSW overshoot decays through
-* xmfol alone. The RC damper keeps the loop from ringing after a step.
+* A copy of the reference current, ten times larger, drops across R2 from
+* VDDA. R1 and R2 are strips of one size, so the drop is a ratio of strips
+* times VDDA less one NMOS Vgs, between 0.45 V and 0.61 V over corners and
+* supply. The rail has no feedback loop. A flipped voltage follower here
+* left the operating point to the transient fallback at every corner.
 
 * current reference, R1 = 23 strips
 xr1_1  VDDA   r1_1   VSSA rppd w=0.5u l=100u
@@ -70,33 +73,23 @@ xr1_22 r1_21  r1_22  VSSA rppd w=0.5u l=100u
 xr1_23 r1_22  bias   VSSA rppd w=0.5u l=100u
 xmbias bias   bias   VSSA VSSA sg13_hv_nmos w=2u  l=4u    ng=1  ; about 2 uA, long for mirror accuracy
 
-* rail reference, R2 = 5 strips
-xr2_1  VDDA   r2_1   VSSA rppd w=0.5u l=100u
-xr2_2  r2_1   r2_2   VSSA rppd w=0.5u l=100u
-xr2_3  r2_2   r2_3   VSSA rppd w=0.5u l=100u
-xr2_4  r2_3   r2_4   VSSA rppd w=0.5u l=100u
-xr2_5  r2_4   ref    VSSA rppd w=0.5u l=100u
-xmref  gref   gref   ref  ref  sg13_hv_pmos w=4u  l=1u    ng=1  ; level shift, matched to xmfol
-xmsnk1 gref   bias   VSSA VSSA sg13_hv_nmos w=2u  l=4u    ng=1  ; 1:1 copy of xmbias
-
-* follower
-xmfol  fb     gref   VSW  VSW  sg13_hv_pmos w=4u  l=1u    ng=1  ; same size and current as xmref
-xmsnk2 fb     bias   VSSA VSSA sg13_hv_nmos w=2u  l=4u    ng=1  ; 1:1 copy of xmbias
-xmpass VSW    fb     VDDA VDDA sg13_hv_pmos w=2u  l=1u    ng=1  ; needs Vsg well above the drop at 2 uA so xmfol stays saturated
+* rail, R2 = 5 strips at ten times the current: two strips in parallel
+xr2_1  VDDA   VSW    VSSA rppd w=0.5u l=100u
+xr2_2  VDDA   VSW    VSSA rppd w=0.5u l=100u
+xmrail VSW    bias   VSSA VSSA sg13_hv_nmos w=20u l=4u    ng=10 ; ten xmbias units, 20 uA
 xcdec  VSW    VSSA   cap_cmim w=60u l=60u                        ; about 5 pF for the fast edges of the level shifters
-xrdmp  VSW    vdmp   VSSA rppd w=1u l=7.5u                        ; about 2 kohm, its zero damps the follower loop
-xcdmp  vdmp   VSSA   cap_cmim w=80u l=80u                        ; about 10 pF, holds VSW while switch gates charge
+xcdmp  VSW    VSSA   cap_cmim w=80u l=80u                        ; about 10 pF, holds VSW while switch gates charge
 
 * --------------------------------------------------------------------------
 * Level shifters
 * --------------------------------------------------------------------------
-xb0 VDDD VSW VSSA D0 Q0 QB0 ls_lshift_bit
-xb1 VDDD VSW VSSA D1 Q1 QB1 ls_lshift_bit
-xb2 VDDD VSW VSSA D2 Q2 QB2 ls_lshift_bit
-xb3 VDDD VSW VSSA D3 Q3 QB3 ls_lshift_bit
-xb4 VDDD VSW VSSA D4 Q4 QB4 ls_lshift_bit
-xb5 VDDD VSW VSSA D5 Q5 QB5 ls_lshift_bit
-xb6 VDDD VSW VSSA D6 Q6 QB6 ls_lshift_bit
-xb7 VDDD VSW VSSA D7 Q7 QB7 ls_lshift_bit
-xb8 VDDD VSW VSSA D8 Q8 QB8 ls_lshift_bit
+xb0 VDDD VDDA VSW VSSA D0 Q0 QB0 ls_lshift_bit
+xb1 VDDD VDDA VSW VSSA D1 Q1 QB1 ls_lshift_bit
+xb2 VDDD VDDA VSW VSSA D2 Q2 QB2 ls_lshift_bit
+xb3 VDDD VDDA VSW VSSA D3 Q3 QB3 ls_lshift_bit
+xb4 VDDD VDDA VSW VSSA D4 Q4 QB4 ls_lshift_bit
+xb5 VDDD VDDA VSW VSSA D5 Q5 QB5 ls_lshift_bit
+xb6 VDDD VDDA VSW VSSA D6 Q6 QB6 ls_lshift_bit
+xb7 VDDD VDDA VSW VSSA D7 Q7 QB7 ls_lshift_bit
+xb8 VDDD VDDA VSW VSSA D8 Q8 QB8 ls_lshift_bit
 .ends

@@ -26,6 +26,36 @@ xmpd  GATE  dis     mid  VSW  sg13_hv_pmos w=1u   l=2u    ng=1  ; same as xmpr
 .ends
 
 
+* --------------------------------------------------------------------------
+* Test switch as a T
+* --------------------------------------------------------------------------
+* Half A faces ATEST_IN and half B faces LP or LN. An off half holds its
+* gate on its own outer terminal, so with INP at -0.45 V and ATEST_IN at
+* 0 V half B sits at Vgs = 0 and the pin sees only its subthreshold
+* current. A single switch with its gate at VSSA passed 89 uA there.
+* DRIVE is the interlocked drive from ls_tmux_drv (VSSA off, VSW on). The
+* partner's detector watches DRIVE and not the half gates: an off half
+* gate rests on its terminal, up to 0.5 V in test use, which a detector
+* against VSSA cannot be trusted to read as low. The clamps pull the half
+* gates down within a few ns of DRIVE, well inside the detector delay.
+.subckt ls_tmux_tsw VSW VSSA A B DRIVE
+
+* drive inverter
+xmon  off   DRIVE   VSSA VSSA sg13_hv_nmos w=1u   l=0.45u ng=1  ; loads DRIVE lightly, clamps need no fast edge
+xmop  off   DRIVE   VSW  VSW  sg13_hv_pmos w=2u   l=0.45u ng=1  ; twice the NMOS for hv PMOS mobility
+
+* halves
+xmha  A     ga      mid  VSSA sg13_hv_nmos w=36u  l=0.45u ng=4  ; W/L 80 a half, the pair at most 130 ohm (ff_hot, 0.5 V)
+xmhb  mid   gb      B    VSSA sg13_hv_nmos w=36u  l=0.45u ng=4  ; same as xmha
+
+* half gate drivers
+xmpa  ga    off     VSW  VSW  sg13_hv_pmos w=0.5u l=1u    ng=1  ; charges about 0.1 pF, a slow rise only widens the interlock gap
+xmca  ga    off     A    VSSA sg13_hv_nmos w=0.3u l=1u    ng=1  ; minimum width, long to limit the crowbar from VSW into the pin
+xmpb  gb    off     VSW  VSW  sg13_hv_pmos w=0.5u l=1u    ng=1  ; as xmpa
+xmcb  gb    off     B    VSSA sg13_hv_nmos w=0.3u l=1u    ng=1  ; as xmca, small junction on LP below ground
+.ends
+
+
 .subckt ls_tmux VDDA VSSA VSW INP INN LP LN ATEST_IN OUT ATEST NORM_P NORM_PB NORM_N NORM_NB TEST_P TEST_PB TEST_N TEST_NB TBUS TBUSB
 
 * --------------------------------------------------------------------------
@@ -33,12 +63,14 @@ xmpd  GATE  dis     mid  VSW  sg13_hv_pmos w=1u   l=2u    ng=1  ; same as xmpr
 * --------------------------------------------------------------------------
 xsn_p  INP      gsn_p LP VSSA sg13_hv_nmos w=600u l=0.45u ng=30  ; at most 10 ohm with the gate at VSW, VDDA 3.0 V, 125 C
 xsn_n  INN      gsn_n LN VSSA sg13_hv_nmos w=600u l=0.45u ng=30  ; same as xsn_p
-xst_p  ATEST_IN gst_p LP VSSA sg13_hv_nmos w=36u  l=0.45u ng=4   ; W/L 80, about 100 ohm, kept small for off leakage
-xst_n  ATEST_IN gst_n LN VSSA sg13_hv_nmos w=36u  l=0.45u ng=4   ; same as xst_p
+xst_p  VSW VSSA ATEST_IN LP gst_p ls_tmux_tsw
+xst_n  VSW VSSA ATEST_IN LN gst_n ls_tmux_tsw
 
 * --------------------------------------------------------------------------
 * Interlocked gate drivers
 * --------------------------------------------------------------------------
+* gst_p and gst_n are the T-switch drives, which fall to VSSA with the
+* switch, so the Sn detectors watch them.
 xdsn_p VSW VSSA NORM_PB gst_p gsn_p ls_tmux_drv
 xdst_p VSW VSSA TEST_PB gsn_p gst_p ls_tmux_drv
 xdsn_n VSW VSSA NORM_NB gst_n gsn_n ls_tmux_drv

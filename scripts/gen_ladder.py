@@ -21,6 +21,10 @@ SHEET_OHM_PER_UM = 129.22
 UNIT_LENGTH_UM = 70.0
 UNITS = 33
 
+# The rppd PCell draws l unsnapped, so every length goes onto the 5 nm grid
+# (at most 0.33 ohm a strip).
+GRID_UM = 0.005
+
 # Typical on-resistance of the input switch Sn at V_cm 0 V (ls_tmux, tt),
 # taken off the first strip so that pin-to-tap resistance is one unit.
 SWITCH_OHM = 4.0
@@ -39,7 +43,7 @@ def length_for(ohm):
     length = (ohm - HEAD_OHM) / SHEET_OHM_PER_UM
     if length < 2.0:
         raise ValueError(f"strip of {ohm:.1f} ohm is shorter than 2 um")
-    return length
+    return round(length / GRID_UM) * GRID_UM
 
 
 def strips():

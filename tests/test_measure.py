@@ -373,9 +373,86 @@ def test_main_with_garbled_input_fails(tmp_path, monkeypatch):
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "offset_op.txt").write_text("out = 1.2096\nrefs = 1.2\n")
     (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "offset", str(tmp_path)]) == 0
     assert "vos_mv = 0.3" in capsys.readouterr().out
+
+
+# --------------------------------------------------------------------------
+# Operating points
+# --------------------------------------------------------------------------
+CLEAN_LOG = ("Note: Starting dynamic gmin stepping\n"
+             "Note: Dynamic gmin stepping completed\n")
+FALLBACK_LOG = ("Warning: source stepping failed\n"
+                "Note: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+
+
+def offset_case(folder, log):
+    (folder / "offset_op.txt").write_text("out = 1.19\nrefs = 1.2\n")
+    (folder / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def test_fallback_voids_a_bench(tmp_path, monkeypatch):
+    offset_case(tmp_path, CLEAN_LOG + FALLBACK_LOG)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "offset", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("log", [None, ""], ids=["missing", "empty"])
+def test_bench_without_its_log_fails(tmp_path, monkeypatch, log):
+    offset_case(tmp_path, log)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "offset", str(tmp_path)]) == 1
+
+
+def op_case(folder, log, out=1.196, bad=None):
+    lines = []
+    for gain in (4, 8):
+        for tag in ("low", "zero", "high"):
+            value = bad if (gain, tag) == (8, "high") and bad is not None else out
+            lines += [f"out_{gain}_{tag} = {value}", f"refs_{gain}_{tag} = 1.2"]
+    (folder / "op_points.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_op_counts_each_fallback(tmp_path):
+    op_case(tmp_path, CLEAN_LOG + FALLBACK_LOG + CLEAN_LOG + FALLBACK_LOG)
+    assert measure.bench_op(tmp_path, 27.0)["fallbacks"] == 2
+
+
+def test_op_clean_log_reads_zero(tmp_path, monkeypatch, capsys):
+    op_case(tmp_path, CLEAN_LOG * 6)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "op", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "fallbacks = 0" in printed
+    assert "out_err_max_mv = 4" in printed
+
+
+@pytest.mark.parametrize("bad", [1.1, 1.3])
+def test_op_worst_output_error_either_sign(tmp_path, bad):
+    op_case(tmp_path, CLEAN_LOG, bad=bad)
+    assert measure.bench_op(tmp_path, 27.0)["out_err_max_mv"] == pytest.approx(100.0)
+
+
+def test_op_missing_point_fails(tmp_path):
+    op_case(tmp_path, CLEAN_LOG)
+    text = (tmp_path / "op_points.txt").read_text().replace("out_4_low", "out_4_lo")
+    (tmp_path / "op_points.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_op(tmp_path, 27.0)
+
+
+def test_op_unsolved_point_fails(tmp_path):
+    op_case(tmp_path, CLEAN_LOG)
+    text = (tmp_path / "op_points.txt").read_text().replace("refs_8_zero = 1.2", "refs_8_zero = 0")
+    (tmp_path / "op_points.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_op(tmp_path, 27.0)
 
 
 # --------------------------------------------------------------------------
@@ -415,10 +492,17 @@ def test_startup_end_error_worst_in_both_orders(tmp_path, ends):
     assert measure.bench_startup(tmp_path, 27.0)["i_end_err_pct"] == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("reference", [5e-6, 1e-11],
-                         ids=["dead bias", "reference in the dead state"])
-def test_startup_dead_bias_fails(tmp_path, reference):
-    (tmp_path / "startup_ref.txt").write_text(f"iref = {reference}\n")
+def test_startup_dead_bias_reads_the_whole_window(tmp_path):
+    (tmp_path / "startup_ref.txt").write_text("iref = 5e-6\n")
+    ramp_case(tmp_path, "fast", 1e-6, 1.0, 1e-11)
+    ramp_case(tmp_path, "slow", 1e-3, 1.0, 1e-11)
+    figures = measure.bench_startup(tmp_path, 27.0)
+    assert figures["t_start_us"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["i_end_err_pct"] == pytest.approx(80.0)
+
+
+def test_startup_reference_in_the_dead_state_fails(tmp_path):
+    (tmp_path / "startup_ref.txt").write_text("iref = 1e-11\n")
     ramp_case(tmp_path, "fast", 1e-6, 1.0, 1e-11)
     ramp_case(tmp_path, "slow", 1e-3, 1.0, 1e-11)
     with pytest.raises(measure.MeasureError):
@@ -472,3 +556,169 @@ def test_gain_sweep_missing_point_fails():
     table = sweep_table({0.0: 32.0}, differences=(-0.02,))
     with pytest.raises(measure.MeasureError):
         measure.gains_by_common_mode(table, -0.02, 0.02)
+
+
+# --------------------------------------------------------------------------
+# Test-switch leakage
+# --------------------------------------------------------------------------
+def write_stleak(path, rows):
+    lines = ["v-sweep refs inps inns iati ilp"]
+    lines += [f"{inps - inns} {refs} {inps} {inns} {iati} {ilp}"
+              for refs, inps, inns, iati, ilp in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+STLEAK_WALK = [(1.2, 0.0, 0.0, 1e-12, 0.0),
+               (1.2, -0.25, 0.0, -2e-6, 0.5e-6),
+               (1.2, -0.2, -0.2, -7e-6, 1e-6),
+               (1.2, -0.45, -0.2, -0.4e-6, 3e-6)]
+
+
+def test_stleak_reads_the_end_point(tmp_path):
+    # a point with INP at -0.45 V at another common mode must not be taken
+    rows = STLEAK_WALK[:-1] + [(1.2, -0.45, -0.25, -9e-6, 9e-6), STLEAK_WALK[-1]]
+    write_stleak(tmp_path / "stleak_sweep.txt", rows)
+    figures = measure.bench_stleak(tmp_path, 125.0)
+    assert figures["iatest_ua"] == pytest.approx(0.4)
+    assert figures["ilp_junction_ua"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("current", [-0.4e-6, 0.4e-6])
+def test_stleak_pin_current_is_a_magnitude(tmp_path, current):
+    rows = STLEAK_WALK[:-1] + [(1.2, -0.45, -0.2, current, 3e-6)]
+    write_stleak(tmp_path / "stleak_sweep.txt", rows)
+    assert measure.bench_stleak(tmp_path, 125.0)["iatest_ua"] == pytest.approx(0.4)
+
+
+def test_stleak_without_the_end_point_fails(tmp_path):
+    write_stleak(tmp_path / "stleak_sweep.txt", STLEAK_WALK[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stleak(tmp_path, 125.0)
+
+
+def test_stleak_unsolved_point_fails(tmp_path):
+    rows = STLEAK_WALK[:-1] + [(0.0, 0.0, 0.0, 0.0, 0.0)]
+    write_stleak(tmp_path / "stleak_sweep.txt", rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stleak(tmp_path, 125.0)
+
+
+def test_stleak_missing_column_fails(tmp_path):
+    (tmp_path / "stleak_sweep.txt").write_text(
+        "v-sweep refs inps inns iati\n0 1.2 0 0 0\n-0.25 1.2 -0.45 -0.2 -4e-7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stleak(tmp_path, 125.0)
+
+
+def test_stleak_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stleak(tmp_path, 125.0)
+
+
+# --------------------------------------------------------------------------
+# Output linearity
+# --------------------------------------------------------------------------
+REACH = 0.0296875
+
+
+def test_straight_line_reads_zero():
+    inputs = np.linspace(-REACH, REACH, 39)
+    outputs = -0.0046 + 32.004 * inputs
+    assert measure.line_deviation_pct(inputs, outputs, 1.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_parabola_reads_two_thirds_of_its_height():
+    # the fitted line of a bow of height h sits h/3 above its vertex, so
+    # the ends deviate by 2h/3; 1 mV of bow is 0.0667 % of 1 V
+    inputs = np.linspace(-REACH, REACH, 39)
+    outputs = 32.0 * inputs + 1e-3 * (inputs / REACH) ** 2
+    deviation = measure.line_deviation_pct(inputs, outputs, 1.0)
+    assert deviation == pytest.approx(2.0 / 3.0 * 0.1, rel=0.03)
+
+
+def test_deviation_is_in_percent_of_full_scale():
+    inputs = np.linspace(-REACH, REACH, 39)
+    outputs = 32.0 * inputs + 1e-3 * (inputs / REACH) ** 2
+    half = measure.line_deviation_pct(inputs, outputs, 2.0)
+    assert half == pytest.approx(measure.line_deviation_pct(inputs, outputs, 1.0) / 2.0)
+
+
+def leverage(inputs, index):
+    centred = inputs - inputs.mean()
+    return 1.0 / len(inputs) + centred[index] ** 2 / np.sum(centred ** 2)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_outlier_at_either_end_in_both_orders(end, order):
+    inputs = np.linspace(-REACH, REACH, 21)
+    outputs = 1.2 + 32.0 * inputs
+    index = 0 if end == "low" else len(inputs) - 1
+    outputs[index] += 500e-6
+    expected = 500e-6 * (1.0 - leverage(inputs, index)) * 100.0
+    if order == "descending":
+        inputs, outputs = inputs[::-1], outputs[::-1]
+    assert measure.line_deviation_pct(inputs, outputs, 1.0) == pytest.approx(expected)
+
+
+def test_line_fit_needs_a_span():
+    with pytest.raises(measure.MeasureError):
+        measure.line_deviation_pct(np.zeros(5), np.arange(5.0), 1.0)
+
+
+def write_nonlin(folder, bow=0.0, reach=REACH, refs=1.2, outlier=None):
+    for tag, sign in (("up", 1.0), ("down", -1.0)):
+        inputs = sign * np.linspace(0.0, reach, 20)
+        outputs = 1.1954 + 32.0 * inputs + bow * (inputs / REACH) ** 2
+        if outlier is not None and tag == outlier[0]:
+            outputs[-1] += outlier[1]
+        lines = ["v-sweep out refs inps inns"]
+        lines += [f"{value:.9e} {out:.9e} {refs} {value:.9e} 0"
+                  for value, out in zip(inputs, outputs)]
+        (folder / f"nonlin_{tag}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_nonlin_bench_joins_both_sweeps(tmp_path):
+    write_nonlin(tmp_path, bow=1e-3)
+    inputs = np.concatenate([np.linspace(0.0, REACH, 20), -np.linspace(0.0, REACH, 20)])
+    outputs = 1e-3 * (inputs / REACH) ** 2
+    fitted = np.polyval(np.polyfit(inputs, outputs, 1), inputs)
+    expected = np.max(np.abs(outputs - fitted)) * 100.0
+    figure = measure.bench_nonlin(tmp_path, 27.0)["nonlin_pct"]
+    assert figure == pytest.approx(expected)
+    assert figure == pytest.approx(0.0667, rel=0.05)
+
+
+@pytest.mark.parametrize("tag, index", [("up", 19), ("down", 39)])
+def test_nonlin_bench_sees_an_outlier_on_either_sweep(tmp_path, tag, index):
+    write_nonlin(tmp_path, outlier=(tag, 400e-6))
+    inputs = np.concatenate([np.linspace(0.0, REACH, 20), -np.linspace(0.0, REACH, 20)])
+    expected = 400e-6 * (1.0 - leverage(inputs, index)) * 100.0
+    assert measure.bench_nonlin(tmp_path, 27.0)["nonlin_pct"] == pytest.approx(expected)
+
+
+def test_nonlin_short_sweep_fails(tmp_path):
+    write_nonlin(tmp_path, reach=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_nonlin(tmp_path, 27.0)
+
+
+def test_nonlin_unsolved_points_fail(tmp_path):
+    write_nonlin(tmp_path, refs=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_nonlin(tmp_path, 27.0)
+
+
+def test_nonlin_missing_sweep_fails(tmp_path):
+    write_nonlin(tmp_path)
+    (tmp_path / "nonlin_down.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_nonlin(tmp_path, 27.0)
+
+
+def test_nonlin_garbled_sweep_fails(tmp_path, monkeypatch):
+    write_nonlin(tmp_path)
+    (tmp_path / "nonlin_up.txt").write_text("v-sweep out refs inps inns\n0 1.2 1.2 0 0\n"
+                                            "0.01 1.52 1.2 0.0x1 0\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "nonlin", str(tmp_path)]) == 1

@@ -1,0 +1,661 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# ls_core.py : places and wires the drawn core ls_core
+# ==========================================================================
+"""Usage: $PYTHON_EXE layout/ls_core.py [out.gds]   (default build/gds/ls_core.gds)
+
+Also writes layout/ls_core.png.
+"""
+import os
+import pathlib
+import re
+import struct
+import sys
+import zlib
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "ls_core.spice"
+PICTURE = ROOT / "layout" / "ls_core.png"
+
+# --------------------------------------------------------------------------
+# Sizes that may still change (um, per finger)
+# --------------------------------------------------------------------------
+SWITCH_W = 4.0          # tap-switch half, XS*A and XS*B
+SWITCH_L = 2.0
+CLAMP_W = 0.3           # driver clamp to the outer terminal, XC*
+CLAMP_L = 4.0
+PULLUP_W = 0.5          # driver pull-up from VSW, XD*
+PULLUP_L = 1.0
+LEAD_CAP_W = 18.0       # lead capacitors XCLP and XCLN
+LEAD_CAP_L = 18.0
+
+# --------------------------------------------------------------------------
+# OTA devices, as fingers of the schematic's sizes (w, l per finger)
+# --------------------------------------------------------------------------
+PAIR = (10.0, 2.5)      # XM1 XM2 100u/2.5u ng=10, five fingers a side in each row
+TAIL = (4.0, 2.0)       # XMT 16u/2u ng=4
+SINK = (10.0, 12.0)     # XM3 XM4 30u/12u ng=3, one finger a side in each unit
+NCASCODE = (10.0, 2.0)  # XM5 XM6 10u/2u
+MIRROR = (10.0, 15.0)   # XM7 XM8 20u/15u ng=2
+PCASCODE = (10.0, 2.0)  # XM9 XM10 10u/2u
+
+# --------------------------------------------------------------------------
+# Pitches and clearances of the wiring
+# --------------------------------------------------------------------------
+STRIP_PITCH = 2.9       # rppd strips; SalBlock needs 0.42 and EXTBlock 0.31 between them
+DEVICE_GAP = 0.8        # Activ to Activ in a row; pSD needs 0.31
+TRACK_PITCH = 0.6       # Metal2 tracks of a channel
+FIRST_TRACK = 0.95      # row edge to the first track, clear of the gate contacts
+PAD = 0.29              # via landing, 0.05 around a 0.19 via
+COLUMN_PITCH = 0.7      # Metal3 columns
+ROW_GAP = 1.0
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+PIN_LAYERS = {"Metal2": (10, 2)}
+TEXT_LAYERS = {"Metal2": (10, 25)}
+PICTURE_LAYERS = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
+                  (126, 0), (31, 0), (36, 0), (128, 0)}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def dbu(value):
+    return int(round(snap(value) * 1000))
+
+
+# ==========================================================================
+# Drawing
+# ==========================================================================
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def box(self, name, x1, y1, x2, y2, layer=None):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        index = self.layout.layer(*(layer or LAYERS[name]))
+        self.top.shapes(index).insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+
+    def pcell(self, name, params, x=0.0, y=0.0):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.insert(cell, x, y)
+        return cell
+
+    def insert(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dbu(x), dbu(y))))
+
+    def shapes(self, cell, name):
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
+        return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+                      for box in (polygon.bbox() for polygon in region.each()))
+
+    def via(self, lower, x, y):
+        """One via from Metal<lower> up, with its landing pads."""
+        half = PAD / 2
+        cut = "Via1 Via2 Via3 Via4".split()[lower - 1]
+        self.box(f"Metal{lower}", x - half, y - half, x + half, y + half)
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(f"Metal{lower + 1}", x - half, y - half, x + half, y + half)
+
+    def label(self, metal, net, x, y):
+        self.box(metal, x - 0.1, y - 0.1, x + 0.1, y + 0.1, layer=PIN_LAYERS[metal])
+        index = self.layout.layer(*TEXT_LAYERS[metal])
+        self.top.shapes(index).insert(db.Text(net, db.Trans(dbu(x), dbu(y))))
+
+
+# ==========================================================================
+# Devices
+# ==========================================================================
+class Device:
+    """A PCell of a row; pins[side] holds (net, x, stub width, gate finger or None)."""
+
+    def __init__(self, canvas, kind, params):
+        self.canvas = canvas
+        self.kind = kind
+        self.cell = canvas.layout.create_cell(kind, "SG13_dev", params)
+        self.bottom = self.top = 0.0
+        self.pins = {"up": [], "dn": []}
+        self.x = 0.0
+
+    def width(self):
+        name = "GatPoly" if self.kind == "rppd" else "Activ"
+        return max(box[2] for box in self.canvas.shapes(self.cell, name))
+
+
+def mos(canvas, kind, finger, diffusions, gates, sides):
+    """MOS of len(gates) fingers; None leaves a diffusion unwired, sides maps nets to 'up' or 'dn'."""
+    width, length = finger
+    count = len(gates)
+    device = Device(canvas, kind, {"w": f"{snap(width * count):.3f}u",
+                                   "l": f"{snap(length):.3f}u", "ng": str(count)})
+    strips = canvas.shapes(device.cell, "Metal1")
+    polys = canvas.shapes(device.cell, "GatPoly")
+    if len(strips) != count + 1 or len(polys) != count:
+        raise RuntimeError(f"{kind} {finger}: {len(strips)} contact strips and {len(polys)} gates")
+    device.top = max(box[3] for box in canvas.shapes(device.cell, "Activ"))
+    for net, strip in zip(diffusions, strips):
+        if net is not None:
+            device.pins[sides[net]].append((net, (strip[0] + strip[2]) / 2, 0.16, None))
+    for net, poly in zip(gates, polys):
+        device.pins[sides[net]].append((net, (poly[0] + poly[2]) / 2, 0.2, (poly[0], poly[2])))
+    return device
+
+
+def dummy(canvas, kind, finger, net, side):
+    """End dummy with gate, source and drain on one supply, so that LVS drops it."""
+    return mos(canvas, kind, finger, [net, net], [net], {net: side})
+
+
+def strip(canvas, length, bottom_net, top_net):
+    device = Device(canvas, "rppd", {"w": "2u", "l": f"{snap(length):.3f}u"})
+    heads = canvas.shapes(device.cell, "Metal1")
+    device.bottom, device.top = heads[0][1], heads[-1][3]
+    device.pins["dn"].append((bottom_net, 1.0, 0.3, None))
+    device.pins["up"].append((top_net, 1.0, 0.3, None))
+    return device
+
+
+def tie_strip(canvas, kind, length, net, side, at):
+    """Horizontal ptap1 or ntap1, wired to its channel at the offsets in 'at'."""
+    height = 1.0 if kind == "ntap1" else 0.78      # ntap1 1 um wide for NBL.a
+    device = Device(canvas, kind, {"w": f"{snap(length):.3f}u", "l": f"{height}u"})
+    metal = canvas.shapes(device.cell, "Metal1")
+    device.bottom = min(box[1] for box in metal)
+    device.top = max(box[3] for box in metal)
+    for x in at:
+        device.pins[side].append((net, x, 0.3, None))
+    return device
+
+
+# ==========================================================================
+# Rows and channels
+# ==========================================================================
+class Row:
+    """Devices side by side, each with a channel of Metal2 tracks below ('dn') and above ('up')."""
+
+    def __init__(self, name, tracks_dn=0, tracks_up=0):
+        self.name = name
+        self.devices = []
+        self.budget = {"dn": tracks_dn, "up": tracks_up}
+        self.y = 0.0
+
+    def pack(self, devices, x):
+        for device in devices:
+            device.x = x
+            self.devices.append(device)
+            x += device.width() + DEVICE_GAP
+        return x - DEVICE_GAP
+
+    def lo(self):
+        return min(device.bottom for device in self.devices)
+
+    def hi(self):
+        return max(device.top for device in self.devices)
+
+    def edge(self, side):
+        return self.y + (self.lo() if side == "dn" else self.hi())
+
+    def channel_height(self, side):
+        tracks = self.budget[side]
+        return FIRST_TRACK + (tracks - 1) * TRACK_PITCH + 0.45 if tracks else 0.6
+
+    def band(self, side):
+        edge = self.edge(side)
+        height = self.channel_height(side)
+        return (edge, edge + height) if side == "up" else (edge - height, edge)
+
+    def track_y(self, side, index):
+        offset = FIRST_TRACK + index * TRACK_PITCH
+        return self.edge(side) + (offset if side == "up" else -offset)
+
+    def pins(self, side):
+        for device in self.devices:
+            for net, x, width, finger in device.pins[side]:
+                yield device, net, device.x + x, width, finger
+
+
+def packed_width(devices):
+    return sum(device.width() for device in devices) + DEVICE_GAP * (len(devices) - 1)
+
+
+# ==========================================================================
+# Wiring: Metal1 stubs, Metal2 tracks, Metal3 columns
+# ==========================================================================
+class Router:
+    """Every pin gets a Metal1 stub to its net's track in the row's channel on that side.
+
+    A net in several channels gets one Metal3 column; the column's x lies inside
+    each of its tracks, so nothing of one metal crosses another net.
+    """
+
+    def __init__(self, canvas, rows):
+        self.canvas = canvas
+        self.rows = rows
+        self.columns = []       # (net, x, y1, y2, channels, reach)
+        self.tracks = {}        # (row name, side) -> {net: (index, x1, x2)}
+
+    def stack(self, y):
+        for row in self.rows:
+            y += row.channel_height("dn")
+            row.y = y - row.lo()
+            y = row.edge("up") + row.channel_height("up") + ROW_GAP
+
+    def place(self):
+        for row in self.rows:
+            for device in row.devices:
+                self.canvas.insert(device.cell, device.x, row.y)
+
+    def channels_of(self, net):
+        return [(row, side) for row in self.rows for side in ("dn", "up")
+                if any(pin[1] == net for pin in row.pins(side))]
+
+    def pin_centre(self, net, channels=None):
+        xs = [x for row, side in (channels or self.channels_of(net))
+              for _, name, x, _, _ in row.pins(side) if name == net]
+        return sum(xs) / len(xs)
+
+    def column(self, net, x, channels=None, reach=()):
+        """Claim a column for net as near x as the others allow; reach adds y values to span."""
+        channels = channels if channels is not None else self.channels_of(net)
+        spans = [row.band(side) for row, side in channels] + [(y, y) for y in reach]
+        y1 = min(span[0] for span in spans)
+        y2 = max(span[1] for span in spans)
+        for step in range(400):
+            candidate = snap(x + (step + 1) // 2 * COLUMN_PITCH * (1 if step % 2 else -1))
+            if all(other[0] == net or abs(other[1] - candidate) > COLUMN_PITCH - 1e-6
+                   or other[3] < y1 - 0.5 or other[2] > y2 + 0.5 for other in self.columns):
+                self.columns.append((net, candidate, y1, y2, channels, reach))
+                return candidate
+        raise RuntimeError(f"no room for a column of {net}")
+
+    def route(self):
+        for row in self.rows:
+            for side in ("dn", "up"):
+                self.route_channel(row, side)
+        for net, x, _, _, channels, reach in self.columns:
+            ys = [self.track_of(row, side, net)[0] for row, side in channels]
+            for y in ys:
+                self.canvas.via(2, x, y)
+            ys += list(reach)
+            low, high = min(ys), max(ys)
+            high = max(high, low + 0.6)
+            self.canvas.box("Metal3", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+
+    def route_channel(self, row, side):
+        spans = {}
+        for _, net, x, _, _ in row.pins(side):
+            spans.setdefault(net, []).append(x)
+        for net, x, _, _, channels, _ in self.columns:
+            if any(other is row and s == side for other, s in channels):
+                spans.setdefault(net, []).append(x)
+
+        # left-edge packing of the nets' spans onto tracks
+        ends, table = [], {}
+        for x1, x2, net in sorted((min(xs) - PAD / 2, max(max(xs) + PAD / 2, min(xs) + 0.6 - PAD / 2), net)
+                                  for net, xs in spans.items()):
+            index = next((i for i, end in enumerate(ends) if end + 0.25 <= x1), len(ends))
+            if index == len(ends):
+                ends.append(x2)
+            ends[index] = x2
+            table[net] = (index, x1, x2)
+        if len(ends) > row.budget[side]:
+            raise RuntimeError(f"{row.name} {side}: {len(ends)} tracks needed, {row.budget[side]} planned")
+        self.tracks[(row.name, side)] = table
+
+        for net, (index, x1, x2) in table.items():
+            y = row.track_y(side, index)
+            self.canvas.box("Metal2", x1, y - PAD / 2, x2, y + PAD / 2)
+        for device, net, x, width, finger in row.pins(side):
+            y = row.track_y(side, table[net][0])
+            start = row.y + (device.top if side == "up" else device.bottom)
+            if finger is not None:
+                start = self.gate_contact(row, device, side, finger)
+            self.canvas.box("Metal1", x - width / 2, start, x + width / 2, y)
+            self.canvas.via(1, x, y)
+
+    def gate_contact(self, row, device, side, finger):
+        """Poly head, contacts and Metal1 pad beyond one end of a finger; returns the pad's centre."""
+        x1, x2 = device.x + finger[0], device.x + finger[1]
+        sign = 1 if side == "up" else -1
+        edge = row.y + (device.top if side == "up" else device.bottom)
+        self.canvas.box("GatPoly", x1, edge, x2, edge + sign * 0.51)
+        span = x2 - x1 - 0.34
+        count = max(1, int((span - 0.16) / 0.34) + 1)
+        for index in range(count):
+            cx = x1 + 0.17 + index * (span - 0.16) / (count - 1) if count > 1 else (x1 + x2) / 2 - 0.08
+            self.canvas.box("Cont", snap(cx), edge + sign * 0.28, snap(cx) + 0.16, edge + sign * 0.44)
+        self.canvas.box("Metal1", x1 + 0.12, edge + sign * 0.23, x2 - 0.12, edge + sign * 0.49)
+        return edge + sign * 0.36
+
+    def track_of(self, row, side, net):
+        index, x1, x2 = self.tracks[(row.name, side)][net]
+        return row.track_y(side, index), x1, x2
+
+
+# ==========================================================================
+# Ladders
+# ==========================================================================
+def read_ladders(path):
+    """Nodes and length of every rppd strip of the schematic, by instance name."""
+    strips = {}
+    pattern = re.compile(r"^(XR[PND]\d+)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+w=\S+\s+l=([\d.]+)u", re.M)
+    for name, node_a, node_b, length in pattern.findall(pathlib.Path(path).read_text()):
+        value = float(length)
+        if abs(value - snap(value)) > 1e-9:
+            raise ValueError(f"{name}: l = {value} um is off the {GRID} um grid")
+        strips[name] = (node_a, node_b, value)
+    missing = [f"XR{side}{k:02d}" for side in "PN" for k in range(1, 35)
+               if f"XR{side}{k:02d}" not in strips]
+    if missing or not any(name.startswith("XRD") for name in strips):
+        raise ValueError(f"{path}: ladder strips missing: {missing or 'dummies'}")
+    return strips
+
+
+def ladder_position(k):
+    """Place of strip k (1 to 34) in its ladder's order along the row, 0 to 33."""
+    centre = {1: 16, 2: 17, 3: 15, 4: 18, 5: 14, 6: 19, 7: 13}
+    if k in centre:
+        return centre[k]
+    return 20 - k if k <= 20 else k - 1
+
+
+def ladder_row(canvas, strips):
+    """Strip k enters at the bottom when k is odd, so links alternate between the two channels."""
+    row = Row("ladder", tracks_dn=10, tracks_up=10)
+    slots = {}
+    for ladder in "PN":
+        for k in range(1, 35):
+            node_a, node_b, length = strips[f"XR{ladder}{k:02d}"]
+            bottom, top = (node_a, node_b) if k % 2 else (node_b, node_a)
+            slots[2 + 2 * ladder_position(k) + (ladder == "N")] = strip(canvas, length, bottom, top)
+    dummies = sorted(name for name in strips if name.startswith("XRD"))
+    for slot, name in zip((0, 1, 70, 71), dummies):
+        slots[slot] = strip(canvas, strips[name][2], "VSSA", "VSSA")
+    for slot, device in sorted(slots.items()):
+        device.x = slot * STRIP_PITCH
+        row.devices.append(device)
+    return row
+
+
+# ==========================================================================
+# Tap switches and drivers
+# ==========================================================================
+def tap_group(side):
+    """(diffusions, gates) of the switch, clamp and pull-up devices, left to right; N mirrors P."""
+    s = side.lower()
+    tap = lambda k: f"t{s}{k}"                # noqa: E731
+    gate = lambda half, k: f"g{half}{s}{k}"   # noqa: E731
+    node = f"g{s}"
+
+    def switch(k1, k2):
+        return ([tap(k1), None, node, None, tap(k2)],
+                [gate("a", k1), gate("b", k1), gate("b", k2), gate("a", k2)])
+
+    switches = [switch(4, 8), switch(16, 32)]
+    clamps = [([gate("a", k), tap(k)], [f"T{k}B"]) for k in (4, 8, 16, 32)]
+    clamps += [([gate("b", 8), node, gate("b", 4)], ["T8B", "T4B"]),
+               ([gate("b", 32), node, gate("b", 16)], ["T32B", "T16B"])]
+    pullups = [([gate("a", k), "VSW", gate("b", k)], [f"T{k}B", f"T{k}B"]) for k in (4, 8, 16, 32)]
+    if side == "N":
+        return [[(d[::-1], g[::-1]) for d, g in group[::-1]] for group in (switches, clamps, pullups)]
+    return [switches, clamps, pullups]
+
+
+def tap_rows(canvas, centre):
+    taps = [f"t{s}{k}" for s in "pn" for k in (4, 8, 16, 32)] + ["gp", "gn"]
+    gates = [f"g{h}{s}{k}" for h in "ab" for s in "pn" for k in (4, 8, 16, 32)]
+    drives = [f"T{k}B" for k in (4, 8, 16, 32)]
+    plans = [
+        (Row("switches", 6, 4), "nmosHV", (SWITCH_W, SWITCH_L),
+         {net: "dn" for net in taps} | {net: "up" for net in gates}),
+        (Row("clamps", 8, 4), "nmosHV", (CLAMP_W, CLAMP_L),
+         {net: "dn" for net in taps + gates} | {net: "up" for net in drives}),
+        (Row("pullups", 4, 6), "pmosHV", (PULLUP_W, PULLUP_L),
+         {net: "up" for net in gates + ["VSW"]} | {net: "dn" for net in drives}),
+    ]
+    groups = {side: tap_group(side) for side in "PN"}
+    rows = []
+    for index, (row, kind, finger, sides) in enumerate(plans):
+        for side in "PN":
+            devices = [mos(canvas, kind, finger, d, g, sides) for d, g in groups[side][index]]
+            width = packed_width(devices)
+            row.pack(devices, centre - 1.5 - width if side == "P" else centre + 1.5)
+        rows.append(row)
+    return rows
+
+
+# ==========================================================================
+# OTA
+# ==========================================================================
+def pair_row(canvas, name, pattern, source_side):
+    """One row of the pair: A fingers are XM1 (fa, gp), B fingers XM2 (fb, gn); drains shared by AA and BB."""
+    inner = "up" if source_side == "dn" else "dn"
+    nets = {"A": ("fa", "gp"), "B": ("fb", "gn")}
+    gates = [nets[c][1] for c in pattern]
+    diffusions = ["cs" if i % 2 else nets[pattern[min(i, len(pattern) - 1)]][0]
+                  for i in range(len(pattern) + 1)]
+    sides = {"cs": source_side, "VDDA": source_side, "fa": inner, "fb": inner, "gp": inner, "gn": inner}
+    return [dummy(canvas, "pmosHV", PAIR, "VDDA", source_side),
+            mos(canvas, "pmosHV", PAIR, diffusions, gates, sides),
+            dummy(canvas, "pmosHV", PAIR, "VDDA", source_side)]
+
+
+def tie_row(canvas, name, kind, left, right, net, side="up"):
+    length = right - left
+    count = max(2, int((length - 3.0) / 8.0) + 1)
+    at = [snap(1.5 + i * (length - 3.0) / (count - 1)) for i in range(count)]
+    row = Row(name, tracks_dn=int(side == "dn"), tracks_up=int(side == "up"))
+    row.pack([tie_strip(canvas, kind, length, net, side, at)], left)
+    return row
+
+
+def centred(row, devices, centre):
+    row.pack(devices, centre - packed_width(devices) / 2)
+    return row
+
+
+def extent(rows):
+    boxes = []
+    for row in rows:
+        for device in row.devices:
+            box = device.cell.dbbox()
+            boxes.append((device.x + box.left, row.y + box.bottom, device.x + box.right, row.y + box.top))
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def right_end(row):
+    return max(device.x + device.width() for device in row.devices)
+
+
+# ==========================================================================
+# The cell
+# ==========================================================================
+def build(out_path):
+    canvas = Canvas("ls_core")
+    strips = read_ladders(SCHEMATIC)
+    centre = 35.5 * STRIP_PITCH + 1.0
+
+    # ladders
+    ladder = ladder_row(canvas, strips)
+
+    # tap switches and drivers, substrate ties below and between
+    switches, clamps, pullups = tap_rows(canvas, centre)
+    left = min(row.devices[0].x for row in (switches, clamps, pullups)) - 1.0
+    right = max(right_end(row) for row in (switches, clamps, pullups)) + 1.0
+
+    # pair in two rows (ABBA then BAAB), tail beside it in the same n-well
+    pattern = "ABBAABBAAB"
+    first = pair_row(canvas, "pair_low", pattern, "dn")
+    second = pair_row(canvas, "pair_high", pattern.translate(str.maketrans("AB", "BA")), "up")
+    tail = mos(canvas, "pmosHV", TAIL, ["VDDA", "cs", "VDDA", "cs", "VDDA"], ["vbp"] * 4,
+               {"VDDA": "dn", "cs": "dn", "vbp": "up"})
+    pair_low = centred(Row("pair_low", 3, 5), first, centre)
+    pair_low.pack([tail], right_end(pair_low) + 2.0)
+    pair_high = centred(Row("pair_high", 5, 3), second, centre)
+    well_left = min(left, pair_low.devices[0].x) - 1.0
+    well_right = max(right, right_end(pair_low) + 1.0)
+
+    # sinks: three shared-source units make ABABAB, dummies at the ends
+    sides = {"fa": "up", "fb": "up", "VSSA": "dn", "vbn": "dn"}
+    sinks = centred(Row("sinks", 3, 3),
+                    [dummy(canvas, "nmosHV", SINK, "VSSA", "dn")]
+                    + [mos(canvas, "nmosHV", SINK, ["fa", "VSSA", "fb"], ["vbn", "vbn"], sides)
+                       for _ in range(3)]
+                    + [dummy(canvas, "nmosHV", SINK, "VSSA", "dn")], centre)
+    ring_left = sinks.devices[0].x - 3.0
+    ring_right = right_end(sinks) + 3.0
+
+    # cascodes A B and mirror ABBA, dummies at the ends
+    sides = {"fa": "dn", "fb": "dn", "vbnc": "dn", "VSSA": "dn", "v1": "up", "md": "up"}
+    ncascode = centred(Row("ncascode", 4, 3),
+                       [dummy(canvas, "nmosHV", NCASCODE, "VSSA", "dn"),
+                        mos(canvas, "nmosHV", NCASCODE, ["fa", "v1"], ["vbnc"], sides),
+                        mos(canvas, "nmosHV", NCASCODE, ["fb", "md"], ["vbnc"], sides),
+                        dummy(canvas, "nmosHV", NCASCODE, "VSSA", "dn")], centre)
+    sides = {"v1": "dn", "md": "dn", "vbpc": "dn", "ma": "up", "mb": "up", "VDDA": "up"}
+    pcascode = centred(Row("pcascode", 4, 4),
+                       [dummy(canvas, "pmosHV", PCASCODE, "VDDA", "up"),
+                        mos(canvas, "pmosHV", PCASCODE, ["v1", "ma"], ["vbpc"], sides),
+                        mos(canvas, "pmosHV", PCASCODE, ["md", "mb"], ["vbpc"], sides),
+                        dummy(canvas, "pmosHV", PCASCODE, "VDDA", "up")], centre)
+    sides = {"ma": "dn", "mb": "dn", "md": "dn", "VDDA": "up"}
+    mirror = centred(Row("mirror", 4, 2),
+                     [dummy(canvas, "pmosHV", MIRROR, "VDDA", "up"),
+                      mos(canvas, "pmosHV", MIRROR, ["ma", "VDDA", "mb", "VDDA", "ma"], ["md"] * 4, sides),
+                      dummy(canvas, "pmosHV", MIRROR, "VDDA", "up")], centre)
+    top_left = mirror.devices[0].x - 1.0
+    top_right = right_end(mirror) + 1.0
+
+    rows = [ladder,
+            tie_row(canvas, "ties_low", "ptap1", left, right, "VSSA"), switches,
+            tie_row(canvas, "ties_mid", "ptap1", left, right, "VSSA"), clamps, pullups,
+            tie_row(canvas, "well_low", "ntap1", well_left, well_right, "VDDA"), pair_low, pair_high,
+            tie_row(canvas, "well_mid", "ntap1", pair_high.devices[0].x - 1.0, well_right, "VDDA"),
+            tie_row(canvas, "ring_low", "ptap1", ring_left, ring_right, "VSSA", "up"), sinks,
+            tie_row(canvas, "ring_high", "ptap1", ring_left, ring_right, "VSSA", "dn"), ncascode,
+            tie_row(canvas, "well_high", "ntap1", top_left, top_right, "VDDA"), pcascode, mirror,
+            tie_row(canvas, "well_top", "ntap1", top_left, top_right, "VDDA", "dn")]
+    by_name = {row.name: row for row in rows}
+    router = Router(canvas, rows)
+    router.stack(0.0)
+    router.place()
+
+    # lead capacitors side by side beyond the N tap group
+    cap_y = switches.y
+    cap_x = {"P": right + 8.0, "N": right + 12.0 + LEAD_CAP_W}
+    for side in "PN":
+        canvas.pcell("cmim", {"w": f"{LEAD_CAP_W}u", "l": f"{LEAD_CAP_L}u"}, cap_x[side], cap_y)
+    bottom_jog = {"P": cap_y - 1.4, "N": cap_y - 2.4}
+    top_jog = {"P": cap_y + LEAD_CAP_L + 1.6, "N": cap_y + LEAD_CAP_L + 3.8}
+
+    # columns: supplies outside, gate and output nodes first
+    column_x = {"VSSA": router.column("VSSA", -3.0), "VDDA": router.column("VDDA", well_right + 3.0)}
+    for net, side in (("gp", "P"), ("gn", "N")):
+        column_x[net] = router.column(net, router.pin_centre(net), reach=(bottom_jog[side],))
+    for net, side in (("REF", "P"), ("OUT", "N")):
+        channel = [(ladder, "dn")]
+        column_x[net] = router.column(net, router.pin_centre(net, channel), channel, reach=(top_jog[side],))
+    nets = {pin[1] for row in rows for side in ("dn", "up") for pin in row.pins(side)}
+    for net in sorted(nets - set(column_x)):
+        if len(router.channels_of(net)) > 1:
+            column_x[net] = router.column(net, router.pin_centre(net))
+    router.route()
+
+    # capacitor plates: bottom (gate node) on Metal5, top (REF, OUT) through TopVia1
+    for net, side in (("gp", "P"), ("gn", "N"), ("REF", "P"), ("OUT", "N")):
+        tab = cap_x[side] + LEAD_CAP_W / 2
+        y = bottom_jog[side] if net.startswith("g") else top_jog[side]
+        canvas.via(3, column_x[net], y)
+        canvas.box("Metal4", column_x[net], y - PAD / 2, tab, y + PAD / 2)
+        canvas.via(4, tab, y)
+        if net.startswith("g"):
+            canvas.box("Metal5", tab - 0.31, y - 0.31, tab + 0.31, cap_y)
+        else:
+            canvas.box("Metal5", tab - 0.31, y - 0.31, tab + 0.31, y + 0.31)
+            canvas.box("TopVia1", tab - 0.21, y - 0.21, tab + 0.21, y + 0.21)
+            canvas.box("TopMetal1", tab - 0.82, cap_y + LEAD_CAP_L - 1.0, tab + 0.82, y + 0.82)
+
+    # n-wells at VDDA, thick oxide over every MOS
+    for names in (("pullups", "well_low", "pair_low", "pair_high", "well_mid"),
+                  ("well_high", "pcascode", "mirror", "well_top")):
+        x1, y1, x2, y2 = extent([by_name[name] for name in names])
+        canvas.box("NWell", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)   # NW.e1: 0.62 around an ntap
+    x1, y1, x2, y2 = extent(rows[1:])
+    canvas.box("ThickGateOx", x1 - 1.0, y1 - 1.0, x2 + 1.0, y2 + 1.0)
+
+    # sides of the sink ring, abutting the low and high ties
+    ring_low, ring_high = by_name["ring_low"], by_name["ring_high"]
+    low, high = ring_low.y + 0.78, ring_high.y
+    for x in (ring_left, ring_right - 0.78):
+        canvas.pcell("ptap1", {"w": "0.78u", "l": f"{snap(high - low):.3f}u"}, x, low)
+        canvas.box("Metal1", x + 0.14, ring_low.y + 0.2, x + 0.64, high + 0.5)
+
+    # ports
+    ports = {"VDDA": "well_top dn", "VSSA": "ladder dn", "VSW": "pullups up", "LP": "ladder dn",
+             "LN": "ladder dn", "REF": "ladder dn", "OUT": "ladder dn", "v1": "ncascode up",
+             "vbp": "pair_low up", "vbn": "sinks dn", "vbpc": "pcascode dn", "vbnc": "ncascode dn"}
+    ports |= {f"T{k}B": "clamps up" for k in (4, 8, 16, 32)}
+    for net, place in ports.items():
+        name, side = place.split()
+        y, x1, x2 = router.track_of(by_name[name], side, net)
+        canvas.label("Metal2", net, (x1 + x2) / 2, y)
+
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(out_path))
+    return canvas, router
+
+
+# ==========================================================================
+# Picture
+# ==========================================================================
+def picture(gds_path, png_path, size=1000):
+    """Headless view of the main layers, tagged with the script that made it."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds_path))
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    layout = view.cellview(0).layout()
+    node = view.begin_layers()
+    while not node.at_end():
+        properties = node.current()
+        index = properties.layer_index()
+        info = layout.get_info(index) if index >= 0 else None
+        properties.visible = bool(info) and (info.layer, info.datatype) in PICTURE_LAYERS
+        view.set_layer_properties(node, properties)
+        node.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(str(png_path), size, size, 0, 0, 0, db.DBox(), False)
+
+    data = pathlib.Path(png_path).read_bytes()
+    text = b"Software\0layout/ls_core.py"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    pathlib.Path(png_path).write_bytes(data[:33] + chunk + data[33:])
+
+
+if __name__ == "__main__":
+    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "ls_core.gds"
+    build(target)
+    picture(target, PICTURE)
+    print(f"wrote {target} and {PICTURE}")

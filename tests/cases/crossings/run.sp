@@ -1,0 +1,20 @@
+* run at ss, 3 V, -40 C, res wcs, cap wcs, hbt wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
+.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 method=gear reltol=1e-4 rshunt=1e12
+.temp -40
+.param vdd=3.0
+.param vddd=1.08
+.include cells.spice
+VDDA vdda 0 {vdd}
+RLOAD vdda 0 10k
+.control
+op
+print v(vdda)
+.endc
+.end

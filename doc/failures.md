@@ -1,6 +1,6 @@
 # ledgersense design failures
 
-Each note below records a failure met while building the first cut, with its
+Each note below records a failure met while building the circuit, with its
 cause and the fix that the circuit, bench or model now carries. Every figure
 is from the schematic, read from `signoff sim signoff/ledgersense.toml BENCH`
 at the corner named, unless the note names another run.
@@ -22,7 +22,7 @@ halves, and an off half holds its gate on its own outer terminal through a
 long clamp. Whichever way the voltage points, the half facing the lower
 terminal sits at Vgs = 0. The leakage case now reads 0.057% at ff_hot (gain bench).
 
-## F3 Operating point fails at ff_hot
+## F3 Operating point fails at ff_hot (superseded by F8)
 
 The operating point of the whole circuit failed at ff_hot, or fell back to a
 transient operating point that took 20 to 50 s. The benches now set
@@ -65,3 +65,53 @@ d_cosim sets every RTL input to 0 before the first event, so an RST_N held
 low from time zero gave the asynchronous resets no edge and the outputs
 stayed unknown. The wrapper holds RST_N and SEN high for the first 2 ns and
 then hands them to their pins.
+
+## F8 Operating point found only from hints
+
+A plain deck with the top level, the bench's sources and loads, `method=gear
+reltol=1e-4` and no `.nodeset` did not converge at ff_hot (gain 4, V_cm 0 V):
+gmin and source stepping failed, and the transient fallback stopped with
+"timestep too small". At ss_cold it reached its point only through the
+fallback. The blocks were replaced one at a time by ideal sources in copies of
+the cells, run outside CI at ff_hot and ss_cold. An ideal VSW rail made every
+case converge by gmin stepping, and so did ideal level shifters on the real
+rail. Linear resistors in place of rppd, an ideal bias and a bias without its
+start-up did not. The shifter latches ran from VSW, the output of a flipped
+voltage follower biased at 2 uA. While gmin and source stepping brought that
+rail up, the latches regenerated against it at a low supply, and the
+follower's loop gave no continuation step that converged.
+
+Two changes in ls_lshift mend it. The latches now run from VDDA, and only the
+output inverters from VSW. VSW comes from a copy of the reference current,
+ten times larger, through two rppd strips from VDDA, a rail with no loop that
+keeps the same strip ratio and so the same drop (0.46 V at ss_cold, 0.62 V at
+ff_hot). The 36 fresh operating points of gains 4, 8, 16 and 32, V_cm -0.2, 0
+and 0.5 V, at tt, ss_cold and ff_hot all converged by gmin stepping, except
+gain 32 at V_cm -0.2 V at tt, where an rppd strip's internal node went
+singular on a Newton step. It converges with `rshunt = 1e12`, which the
+configuration sets for every bench (same runs, outside CI). The nodesets are
+gone from every bench but the start-up bench's reference point, and the op
+bench keeps six fresh points as the row op_fallbacks.
+
+ngspice has no setting that turns the transient fallback into a failure, so
+measure.py reads each run's log and voids any run in which the fallback
+started.
+
+## F9 Lead capacitors undersized on the extracted core
+
+With the tap-switch halves at 4u/2u and the core extracted, the 0.29 pF lead
+capacitors left 58.8 deg of phase margin at gain 4 with the test bus on at
+ff_hot, and 0.18 pF left 51.1 deg (stability bench, extracted). The drawn
+gate and tap nodes carry 75 to 80 fF more than the schematic. The capacitors
+are now 0.49 pF (18 um x 18 um), which gives 69.5 deg there, and the gain-32
+bandwidth at ss_cold falls from 150 kHz to 141 kHz (bandwidth bench,
+extracted).
+
+## F10 A dead bias voided the start-up bench
+
+With the start-up injector's gate on vbnc, the planted fault that the
+startup row must catch, the bias never reached 95% of its reference and
+measure.py stopped with an error. signoff counts a bench that gives no value
+as no catch. A bias that never gets there now reads the whole 60 us window
+after the ramp as its start-up time, a lower bound that fails the row, and
+its end current against the reference fails startup_final.
