@@ -445,8 +445,10 @@ def switches():
     """(name, gate node, terminal nodes) of every switch."""
     listed = [("Sn_p", TMUX.format("gsn_p"), ("v(inp)", LOOP.format("lp"))),
               ("Sn_n", TMUX.format("gsn_n"), ("v(inn)", LOOP.format("ln"))),
-              ("St_p", TMUX.format("gst_p"), ("v(atest_in)", LOOP.format("lp"))),
-              ("St_n", TMUX.format("gst_n"), ("v(atest_in)", LOOP.format("ln"))),
+              ("St_p_a", TMUX.format("xst_p.ga"), ("v(atest_in)", TMUX.format("xst_p.mid"))),
+              ("St_p_b", TMUX.format("xst_p.gb"), (TMUX.format("xst_p.mid"), LOOP.format("lp"))),
+              ("St_n_a", TMUX.format("xst_n.ga"), ("v(atest_in)", TMUX.format("xst_n.mid"))),
+              ("St_n_b", TMUX.format("xst_n.gb"), (TMUX.format("xst_n.mid"), LOOP.format("ln"))),
               ("TG_n", TMUX.format("gtb"), ("v(out)", "v(atest)")),
               ("TG_p", TMUX.format("gtbb"), ("v(out)", "v(atest)"))]
     for gain in (4, 8, 16, 32):

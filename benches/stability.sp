@@ -3,12 +3,6 @@ ledgersense stability: loop gain at gain 4 into the load, test bus off and on
 * stability.sp : phase margin by Tian's double injection at the OTA output
 * ==========================================================================
 .include $ROOT/cells/ledgersense.spice
-* The leaf cells, for signoff/ls_core.toml, which lists only the drawn core.
-* Where a configuration lists a cell, signoff drops its include.
-.include $ROOT/cells/ls_bias.spice
-.include $ROOT/cells/ls_lshift.spice
-.include $ROOT/cells/ls_tmux.spice
-.include $ROOT/cells/ls_ota2.spice
 .include $ROOT/benches/bench_common.inc
 .param gain=4 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
 

@@ -44,11 +44,13 @@ save v(out) v(refs) v(inps) v(inns) v(atest) v(atest_in) v(atis) v(inp) v(inn) v
 save v(xdut.xloop.lp) v(xdut.xloop.ln) v(xdut.xloop.vsw)
 save v(xdut.xloop.xtmux.gsn_p) v(xdut.xloop.xtmux.gsn_n) v(xdut.xloop.xtmux.gst_p) v(xdut.xloop.xtmux.gst_n)
 save v(xdut.xloop.xtmux.gtb) v(xdut.xloop.xtmux.gtbb)
+save v(xdut.xloop.xtmux.xst_p.ga) v(xdut.xloop.xtmux.xst_p.gb) v(xdut.xloop.xtmux.xst_p.mid)
+save v(xdut.xloop.xtmux.xst_n.ga) v(xdut.xloop.xtmux.xst_n.gb) v(xdut.xloop.xtmux.xst_n.mid)
 save v(xdut.xloop.t4) v(xdut.xloop.t8) v(xdut.xloop.t16) v(xdut.xloop.t32)
 save v(xdut.xloop.xcore.gp) v(xdut.xloop.xcore.gn)
 save v(xdut.xloop.xcore.tp4) v(xdut.xloop.xcore.tp8) v(xdut.xloop.xcore.tp16) v(xdut.xloop.xcore.tp32)
 save v(xdut.xloop.xcore.tn4) v(xdut.xloop.xcore.tn8) v(xdut.xloop.xcore.tn16) v(xdut.xloop.xcore.tn32)
 run
-wrdata system_wave.txt v(out) v(refs) v(inps) v(inns) v(atest) v(atest_in) v(atis) v(inp) v(inn) v(vdda) v(xdut.xloop.lp) v(xdut.xloop.ln) v(xdut.xloop.vsw) v(xdut.xloop.xtmux.gsn_p) v(xdut.xloop.xtmux.gsn_n) v(xdut.xloop.xtmux.gst_p) v(xdut.xloop.xtmux.gst_n) v(xdut.xloop.xtmux.gtb) v(xdut.xloop.xtmux.gtbb) v(xdut.xloop.t4) v(xdut.xloop.t8) v(xdut.xloop.t16) v(xdut.xloop.t32) v(xdut.xloop.xcore.gp) v(xdut.xloop.xcore.gn) v(xdut.xloop.xcore.tp4) v(xdut.xloop.xcore.tp8) v(xdut.xloop.xcore.tp16) v(xdut.xloop.xcore.tp32) v(xdut.xloop.xcore.tn4) v(xdut.xloop.xcore.tn8) v(xdut.xloop.xcore.tn16) v(xdut.xloop.xcore.tn32)
+wrdata system_wave.txt v(out) v(refs) v(inps) v(inns) v(atest) v(atest_in) v(atis) v(inp) v(inn) v(vdda) v(xdut.xloop.lp) v(xdut.xloop.ln) v(xdut.xloop.vsw) v(xdut.xloop.xtmux.gsn_p) v(xdut.xloop.xtmux.gsn_n) v(xdut.xloop.xtmux.gst_p) v(xdut.xloop.xtmux.gst_n) v(xdut.xloop.xtmux.gtb) v(xdut.xloop.xtmux.gtbb) v(xdut.xloop.xtmux.xst_p.ga) v(xdut.xloop.xtmux.xst_p.gb) v(xdut.xloop.xtmux.xst_p.mid) v(xdut.xloop.xtmux.xst_n.ga) v(xdut.xloop.xtmux.xst_n.gb) v(xdut.xloop.xtmux.xst_n.mid) v(xdut.xloop.t4) v(xdut.xloop.t8) v(xdut.xloop.t16) v(xdut.xloop.t32) v(xdut.xloop.xcore.gp) v(xdut.xloop.xcore.gn) v(xdut.xloop.xcore.tp4) v(xdut.xloop.xcore.tp8) v(xdut.xloop.xcore.tp16) v(xdut.xloop.xcore.tp32) v(xdut.xloop.xcore.tn4) v(xdut.xloop.xcore.tn8) v(xdut.xloop.xcore.tn16) v(xdut.xloop.xcore.tn32)
 .endc
 .end

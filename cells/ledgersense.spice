@@ -21,19 +21,25 @@ Xloop VDDA VSSA VDDD INP INN REF OUT ATEST_IN ATEST
 
 Xbias  VDDA VSSA vbp vbn vbpc vbnc ls_bias
 
+* The tmux requests come from the shifter latches at VDDA level, so a
+* switch that is requested off is held off while the rail is still low.
 Xshift VDDD VDDA VSSA VSW
 + SEL4 SEL8 SEL16 SEL32 NORM_P NORM_N TEST_P TEST_N TBUS
 + t4 t8 t16 t32 np nn tp tn tb
-+ t4b t8b t16b t32b npb nnb tpb tnb tbb ls_lshift
++ t4b t8b t16b t32b npb nnb tpb tnb tbb
++ t4a t8a t16a t32a npa nna tpa tna tba ls_lshift
 
 Xtmux  VDDA VSSA VSW INP INN LP LN ATEST_IN OUT ATEST
-+ np npb nn nnb tp tpb tn tnb tb tbb ls_tmux
++ np npa nn nna tp tpa tn tna tb tbb ls_tmux
 
 Xcore  VDDA VSSA VSW LP LN REF OUT t4b t8b t16b t32b v1 vbp vbn vbpc vbnc ls_core
 
 Xota2  VDDA VSSA v1 OTAOUT vbp ls_ota2
 
 * wire loads, estimated from the floorplan
+* The tap-select lines T4B to T32B run mostly inside ls_core, whose
+* extraction now gives 20 to 35 fF on each, so they carry no estimate here.
+* The other estimates are the routes between blocks.
 CW_LP    LP     VSSA  60f
 CW_LN    LN     VSSA  60f
 CW_REF   REF    VSSA  80f
@@ -46,19 +52,15 @@ CW_VBN   vbn    VSSA  60f
 CW_VBPC  vbpc   VSSA  40f
 CW_VBNC  vbnc   VSSA  40f
 CW_VSW   VSW    VSSA 200f
-CW_T4    t4b    VSSA  30f
-CW_T8    t8b    VSSA  30f
-CW_T16   t16b   VSSA  30f
-CW_T32   t32b   VSSA  30f
 CW_NP    np     VSSA  20f
 CW_NN    nn     VSSA  20f
 CW_TP    tp     VSSA  20f
 CW_TN    tn     VSSA  20f
 CW_TB    tb     VSSA  20f
-CW_NPB   npb    VSSA  20f
-CW_NNB   nnb    VSSA  20f
-CW_TPB   tpb    VSSA  20f
-CW_TNB   tnb    VSSA  20f
+CW_NPA   npa    VSSA  20f
+CW_NNA   nna    VSSA  20f
+CW_TPA   tpa    VSSA  20f
+CW_TNA   tna    VSSA  20f
 CW_TBB   tbb    VSSA  20f
 
 .ends ledgersense_loop

@@ -11,16 +11,18 @@
 * The latch runs from VDDA and only the output inverters from VSW. A latch
 * on the switch rail made the operating point fail at every corner: its
 * regeneration loaded the rail while gmin and source stepping brought the
-* rail up, and no continuation step converged.
-.subckt ls_lshift_bit VDDD VDDA VSW VSSA D Q QB
+* rail up, and no continuation step converged. QBA is latch node x itself,
+* the inverse of D at VDDA level, for gates whose source sits at VSSA or
+* VSW and never below ground.
+.subckt ls_lshift_bit VDDD VDDA VSW VSSA D Q QB QBA
 
 * input pair
-xmdt  x   D    VSSA VSSA sg13_hv_nmos w=4u   l=0.45u ng=1  ; beats the latch PMOS over 3x at ss, -40 C, VDDD 1.08 V
+xmdt  QBA D    VSSA VSSA sg13_hv_nmos w=4u   l=0.45u ng=1  ; beats the latch PMOS over 3x at ss, -40 C, VDDD 1.08 V
 xmdc  y   VDDD D    VSSA sg13_hv_nmos w=4u   l=0.45u ng=1  ; same as xmdt, both sides flip alike
 
 * latch
-xmlx  x   y    VDDA VDDA sg13_hv_pmos w=0.5u l=4u    ng=1  ; long and weak, the pull-down still wins 4x at 3.6 V, ss, -40 C
-xmly  y   x    VDDA VDDA sg13_hv_pmos w=0.5u l=4u    ng=1  ; same as xmlx
+xmlx  QBA y    VDDA VDDA sg13_hv_pmos w=0.5u l=4u    ng=1  ; long and weak, the pull-down still wins 4x at 3.6 V, ss, -40 C
+xmly  y   QBA  VDDA VDDA sg13_hv_pmos w=0.5u l=4u    ng=1  ; same as xmlx
 
 * outputs
 * The latch nodes rise slowly through the weak PMOS, so a small first
@@ -29,14 +31,15 @@ xmyn  yb  y    VSSA VSSA sg13_hv_nmos w=0.5u l=1u    ng=1  ; small load on the l
 xmyp  yb  y    VSW  VSW  sg13_hv_pmos w=1u   l=1u    ng=1  ; same
 xmqn  Q   yb   VSSA VSSA sg13_hv_nmos w=2u   l=0.45u ng=1  ; drives two tap switch gates or one tmux input
 xmqp  Q   yb   VSW  VSW  sg13_hv_pmos w=4u   l=0.45u ng=1  ; twice the NMOS for hv PMOS mobility
-xmxn  xb  x    VSSA VSSA sg13_hv_nmos w=0.5u l=1u    ng=1  ; as xmyn
-xmxp  xb  x    VSW  VSW  sg13_hv_pmos w=1u   l=1u    ng=1  ; as xmyp
+xmxn  xb  QBA  VSSA VSSA sg13_hv_nmos w=0.5u l=1u    ng=1  ; as xmyn
+xmxp  xb  QBA  VSW  VSW  sg13_hv_pmos w=1u   l=1u    ng=1  ; as xmyp
 xmbn  QB  xb   VSSA VSSA sg13_hv_nmos w=2u   l=0.45u ng=1  ; as xmqn
 xmbp  QB  xb   VSW  VSW  sg13_hv_pmos w=4u   l=0.45u ng=1  ; as xmqp
 .ends
 
 
 .subckt ls_lshift VDDD VDDA VSSA VSW D0 D1 D2 D3 D4 D5 D6 D7 D8 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8
++ QBA0 QBA1 QBA2 QBA3 QBA4 QBA5 QBA6 QBA7 QBA8
 
 * --------------------------------------------------------------------------
 * Switch rail VSW = VDDA - (R2/R1)(VDDA - Vgs(xmbias))
@@ -83,13 +86,13 @@ xcdmp  VSW    VSSA   cap_cmim w=80u l=80u                        ; about 10 pF, 
 * --------------------------------------------------------------------------
 * Level shifters
 * --------------------------------------------------------------------------
-xb0 VDDD VDDA VSW VSSA D0 Q0 QB0 ls_lshift_bit
-xb1 VDDD VDDA VSW VSSA D1 Q1 QB1 ls_lshift_bit
-xb2 VDDD VDDA VSW VSSA D2 Q2 QB2 ls_lshift_bit
-xb3 VDDD VDDA VSW VSSA D3 Q3 QB3 ls_lshift_bit
-xb4 VDDD VDDA VSW VSSA D4 Q4 QB4 ls_lshift_bit
-xb5 VDDD VDDA VSW VSSA D5 Q5 QB5 ls_lshift_bit
-xb6 VDDD VDDA VSW VSSA D6 Q6 QB6 ls_lshift_bit
-xb7 VDDD VDDA VSW VSSA D7 Q7 QB7 ls_lshift_bit
-xb8 VDDD VDDA VSW VSSA D8 Q8 QB8 ls_lshift_bit
+xb0 VDDD VDDA VSW VSSA D0 Q0 QB0 QBA0 ls_lshift_bit
+xb1 VDDD VDDA VSW VSSA D1 Q1 QB1 QBA1 ls_lshift_bit
+xb2 VDDD VDDA VSW VSSA D2 Q2 QB2 QBA2 ls_lshift_bit
+xb3 VDDD VDDA VSW VSSA D3 Q3 QB3 QBA3 ls_lshift_bit
+xb4 VDDD VDDA VSW VSSA D4 Q4 QB4 QBA4 ls_lshift_bit
+xb5 VDDD VDDA VSW VSSA D5 Q5 QB5 QBA5 ls_lshift_bit
+xb6 VDDD VDDA VSW VSSA D6 Q6 QB6 QBA6 ls_lshift_bit
+xb7 VDDD VDDA VSW VSSA D7 Q7 QB7 QBA7 ls_lshift_bit
+xb8 VDDD VDDA VSW VSSA D8 Q8 QB8 QBA8 ls_lshift_bit
 .ends

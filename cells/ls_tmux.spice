@@ -31,17 +31,16 @@ xmpd  GATE  dis     mid  VSW  sg13_hv_pmos w=1u   l=2u    ng=1  ; same as xmpr
 * --------------------------------------------------------------------------
 * Half A faces ATEST_IN and half B faces LP or LN. An off half holds its
 * gate on its own outer terminal, so with INP at -0.45 V and ATEST_IN at
-* 0 V half B sits at Vgs = 0 and the pin sees only its subthreshold
-* current. A single switch with its gate at VSSA passed 89 uA there.
-* DRIVE is the interlocked drive from ls_tmux_drv (VSSA off, VSW on). The
-* partner's detector watches DRIVE and not the half gates: an off half
-* gate rests on its terminal, up to 0.5 V in test use, which a detector
-* against VSSA cannot be trusted to read as low. The clamps pull the half
-* gates down within a few ns of DRIVE, well inside the detector delay.
+* 0 V half B sits at Vgs = 0. A single switch with its gate at VSSA passed
+* 89 uA from ATEST_IN there at ff_hot.
+* Everything follows DRIVE, the interlocked output of ls_tmux_drv, and the
+* partner's detector watches DRIVE, not the half gates. An off half gate
+* rests on its terminal, up to 0.5 V in test use, and may never read as
+* low. The half gates reach their terminals within a few ns of DRIVE.
 .subckt ls_tmux_tsw VSW VSSA A B DRIVE
 
 * drive inverter
-xmon  off   DRIVE   VSSA VSSA sg13_hv_nmos w=1u   l=0.45u ng=1  ; loads DRIVE lightly, clamps need no fast edge
+xmon  off   DRIVE   VSSA VSSA sg13_hv_nmos w=1u   l=0.45u ng=1  ; loads DRIVE lightly, the clamps need no fast edge
 xmop  off   DRIVE   VSW  VSW  sg13_hv_pmos w=2u   l=0.45u ng=1  ; twice the NMOS for hv PMOS mobility
 
 * halves

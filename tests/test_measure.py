@@ -295,6 +295,8 @@ def system_table(overlap=False, stress=False, gain=32.0, short_gate_low=False):
     for gate in ("gst_p", "gst_n", "gtb"):
         table[measure.TMUX.format(gate)] = np.zeros_like(time)
     table[measure.TMUX.format("gtbb")] = np.full_like(time, rail)
+    for half in ("xst_p.ga", "xst_p.gb", "xst_p.mid", "xst_n.ga", "xst_n.gb", "xst_n.mid"):
+        table[measure.TMUX.format(half)] = np.zeros_like(time)
     for tap in (4, 8, 16, 32):
         table[measure.LOOP.format(f"t{tap}")] = np.full_like(time, rail if tap == 32 else 0.0)
         for side in ("p", "n"):
@@ -332,6 +334,15 @@ def test_system_clean_case_passes():
 def test_system_overlap_counts_once():
     failures, _, _ = measure.system_checks(system_table(overlap=True), SCHEDULE)
     assert len(failures) == 1 and "both above" in failures[0]
+
+
+def test_system_test_switch_half_stress_fails():
+    table = system_table()
+    table[measure.TMUX.format("xst_p.gb")][:] = 3.3
+    table[measure.LOOP.format("lp")][400] = -0.45
+    failures, _, stress = measure.system_checks(table, SCHEDULE)
+    assert stress == pytest.approx(3.75)
+    assert any(failure.startswith("St_p_b") for failure in failures)
 
 
 def test_system_oxide_stress_fails():

@@ -81,7 +81,7 @@ voltage follower biased at 2 uA. While gmin and source stepping brought that
 rail up, the latches regenerated against it at a low supply, and the
 follower's loop gave no continuation step that converged.
 
-Two changes in ls_lshift mend it. The latches now run from VDDA, and only the
+Three changes mend it. The shifter latches now run from VDDA, and only the
 output inverters from VSW. VSW comes from a copy of the reference current,
 ten times larger, through two rppd strips from VDDA, a rail with no loop that
 keeps the same strip ratio and so the same drop (0.46 V at ss_cold, 0.62 V at
@@ -89,9 +89,24 @@ ff_hot). The 36 fresh operating points of gains 4, 8, 16 and 32, V_cm -0.2, 0
 and 0.5 V, at tt, ss_cold and ff_hot all converged by gmin stepping, except
 gain 32 at V_cm -0.2 V at tt, where an rppd strip's internal node went
 singular on a Newton step. It converges with `rshunt = 1e12`, which the
-configuration sets for every bench (same runs, outside CI). The nodesets are
-gone from every bench but the start-up bench's reference point, and the op
-bench keeps six fresh points as the row op_fallbacks.
+configuration sets for every bench (same runs, outside CI). 
+
+The test-mode points failed next: SHORT with the test bus on reached its
+point only through the fallback at ff_hot (testmode bench), while SHORT alone
+and the test bus alone converged. The break-before-make drivers of ls_tmux
+are cross-coupled NOR gates on VSW, an SR latch that only the request of
+the switch held off keeps in one state. That request came from a shifter
+output on the rail, so it was as weak as the rail during stepping. The
+requests now come from the shifter latch nodes at VDDA level, which hold the
+requested-off gate low from the moment VDDA is up. With an ideal rail the
+same case converged, and with a rail twice as strong it did not. After this
+change, 30 fresh test-mode points (SHORT, FORCE, each with and without the
+test bus, and the test bus alone, at gains 4 and 32 and every corner) and
+the 36 normal-mode points all converged without the fallback (plain decks
+outside CI).
+
+The nodesets are gone from every bench but the start-up bench's reference
+point, and the op bench keeps six fresh points as the row op_fallbacks.
 
 ngspice has no setting that turns the transient fallback into a failure, so
 measure.py reads each run's log and voids any run in which the fallback
