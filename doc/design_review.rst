@@ -70,7 +70,8 @@ testbenches are not kept in the repository, so CI does not repeat them.
      - medium
      - Every switch gate swings to VSW, a flipped-voltage-follower rail
        0.45 to 0.61 V below VDDA, from ls_lshift.
-     - system bench prints the worst switch Vgs and Vgd (row switch_oxide)
+     - system bench prints the worst switch Vgs and Vgd, the halves of the
+       T-switches included (row switch_oxide)
    * - R7
      - Gain 4, 125 C, V_cm -0.2 V: an unselected tap at -0.4 V leaks into
        the selected tap through a switch with its gate at 0 V.
@@ -96,9 +97,9 @@ testbenches are not kept in the repository, so CI does not repeat them.
      - the system bench, run once outside CI at both crossings with
        ``signoff sim signoff/ledgersense.toml system --corner ss_cold --at
        vdd=3.6`` and ``--corner ff_hot --at vdd=3.0``: 0 failures, worst gain
-       error 0.080% and 0.088%, worst oxide voltage 3.47 V and 2.96 V. The
-       crossings of passives against transistors are not run yet (pending
-       item crossings).
+       error 0.080% and 0.088%, worst oxide voltage 3.47 V and 2.96 V, on
+       the first cut. Every crossing, passives against transistors
+       included, is now run by ``make crossings`` (doc/crossings.md).
    * - R10
      - CMRR stretch: the REF term alone is 79.6 dB, so the worst of 30
        samples is near 72 dB.
@@ -142,9 +143,9 @@ smallest scope that shows it.
      - Normal mode, ff_hot, INP at -0.45 V with ATEST_IN at 0 V: an off St of
        W/L 800 conducts 0.15 to 0.5 mA into LP.
      - medium
-     - St is 36u/0.45u (W/L 80, at most 94 Ω). At ff_hot it still passes
-       about 89 µA in this case (ls_tmux block run), which moves the gain-4 reading by less than
-       0.09%.
+     - St was made 36u/0.45u (W/L 80, at most 94 Ω), which still passed
+       about 89 µA at ff_hot in this case (ls_tmux block run). Superseded by
+       R13: St is now a T-switch that passes 9.1 nA there.
      - system bench, gain 4 with INP at -0.45 V and ATEST_IN at 0 V, inside
        system.gain_err_max_pct
    * - S3
@@ -154,3 +155,78 @@ smallest scope that shows it.
        and the worst case is picked by magnitude. gain_diff_pct follows the
        same rule when the model bench is built.
      - tests/test_measure.py, with negative errors in both orders
+
+3 Review of the first cut and of the drawn core
+===============================================
+
+The first cut was placed in a plain deck as a user would place it, with no
+hints, and the plan of the drawn core was read against the kit's rules. The
+table below keeps each finding with the run that covers it. Figures marked
+extracted come from ``signoff run`` with ls_core simulated from its Magic
+extraction; block and plain-deck figures come from runs outside CI that are
+named in doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A plain deck with no ``.nodeset`` at ff_hot, gain 4: gmin and source
+       stepping fail and the transient fallback stops with "timestep too
+       small". At ss_cold the point is reached only through the fallback,
+       which may leave a state that is not the circuit's own.
+     - high
+     - The shifter latches run from VDDA, VSW is a strip drop with no
+       feedback loop, and the tmux requests come from the latch nodes at
+       VDDA level (failures F8). Every ``.nodeset`` is gone but the start-up
+       bench's reference point. A run whose log shows the fallback is void.
+       The configuration sets ``rshunt = 1e12`` and ``gminfactor = 5`` for a
+       few mismatch samples whose stepping stalled inside the rppd model.
+     - op bench, six fresh points at gains 4 and 8 and V_cm -0.2, 0 and
+       0.5 V (row op_fallbacks, 0 at every corner); every bench voids a run
+       with the fallback
+   * - R13
+     - Normal mode, gain 4, ff_hot, INP at -0.45 V, ATEST_IN at 0 V: the off
+       St_p, gate at VSSA, passes 88 µA from the ATEST_IN pin into LP.
+     - medium
+     - St is a T of two 36u/0.45u halves, each off gate clamped to its own
+       outer terminal from an inverter of the interlocked drive. The Sn
+       detector watches that drive, which falls to VSSA, because an off
+       half gate rests on its terminal. The pin current is 9.1 nA there.
+     - stleak bench (row st_leak, at most 1 µA at every corner; it also
+       prints LP's junction current, 2.9 µA at ff_hot); testmode_offset
+   * - R14
+     - A drawn ladder with every input-side strip about the centre needs
+       about 2.8 mm of link wire per ladder on ladder N's feedback nodes.
+     - high
+     - Only strips 1 to 7 alternate about the centre. Strips 8 to 20 run
+       outward to one side and 21 to 34 to the other, joined by one
+       crossing link. Ladder N's feedback nets carry about 0.38 mm of
+       Metal2 and Metal3, a little above the 0.3 mm aimed at.
+     - pm_g4 of signoff/ls_core.toml and pm_g4_tbus, extracted
+   * - R15
+     - Gain 32, ss_cold: the lead capacitor reaches the gate behind a tap
+       switch of W/L 0.1, which puts a pole near 450 kHz into the loop.
+     - medium
+     - Tap-switch halves are 4u/2u (W/L 2). The lead capacitors were tuned
+       again on the extracted core to 0.49 pF (failures F9).
+     - bw_g32 and pm_g4 on the extracted core
+   * - R16
+     - Four partial strips are off the 5 nm grid, which the rppd PCell draws
+       unsnapped.
+     - medium
+     - scripts/gen_ladder.py rounds every length to 0.005 µm, and
+       layout/ls_core.py refuses a length off that grid.
+     - drc of signoff/ls_core.toml; tests/test_ls_core_layout.py
+   * - R17
+     - No row shows the promised output range, so a stage that compresses
+       near a rail at one corner passes.
+     - medium
+     - Nonlinearity bench at gain 32 over ± 0.95 of full scale, against
+       the least-squares line.
+     - row nonlinearity_g32, at most 0.02% of full scale at every corner
