@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op offset gain cmrr stability bandwidth testmode supply startup noise system
+BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise system
 
 .PHONY: all rtl gds kit-rules run crossings test unit generated smoke signoff clean
 

@@ -28,15 +28,18 @@ The output is Vout = V(REF) + G (V(INP) - V(INN)).
 ```
 
 Each leaf block is one SPICE subcircuit in cells/. The top level
-cells/ledgersense.spice connects them and carries estimated wire capacitances.
+cells/ledgersense.spice connects them and carries estimated capacitances of
+the wires between blocks. ls_core is drawn by layout/ls_core.py (KLayout with
+the PDK's PCells, layout/ls_core.png) and every bench simulates its Magic
+extraction.
 
 | Cell | Contents |
 |---|---|
 | ls_bias | constant-gm beta multiplier on rppd, start-up, cascode bias lines |
-| ls_core | PMOS pair and tail, NMOS folding sinks and cascodes, PMOS cascode mirror, both ladders with dummies, 8 T-switch Kelvin taps, lead capacitors |
+| ls_core (drawn) | PMOS pair and tail in common centroid, NMOS folding sinks and cascodes, PMOS cascode mirror, both ladders with dummies, 8 T-switch Kelvin taps with their drivers, 0.49 pF lead capacitors |
 | ls_ota2 | NMOS common-source stage, PMOS source, Miller capacitor with nulling resistor |
-| ls_tmux | input switches Sn, test switches St, ATEST transmission gate, break-before-make interlock |
-| ls_lshift | switch rail VSW (VDDA - 0.45 to 0.61 V) and 9 level shifters from VDDD |
+| ls_tmux | input switches Sn, test switches St as T-switches, ATEST transmission gate, break-before-make interlock |
+| ls_lshift | switch rail VSW (a strip drop of 0.46 to 0.62 V below VDDA, no feedback loop) and 9 level shifters from VDDD with their latches on VDDA |
 | ls_ctrl | serial port, key 0xA5, test word, gain override, one-hot decode (rtl/ls_ctrl.sv) |
 
 The ladder section of ls_core is typed out by scripts/gen_ladder.py, and the
@@ -78,66 +81,98 @@ normal mode.
 The table below gives the worst figure over the three corners (tt 3.3 V 27 C,
 ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C) from `signoff run
 signoff/ledgersense.toml` on this revision, which writes the full table to
-build/signoff/ledgersense/spec/table.md. Every figure comes from the
-schematic, simulated with the kit's junction areas and estimated wire loads.
-No layout is drawn yet, so none comes from an extracted netlist, and the
-Verilog-A model does not exist yet. The run ends in SIGNOFF OPEN.
+build/signoff/ledgersense/spec/table.md. In that run ls_core is simulated from
+its extracted layout (Magic, capacitance only) and the other blocks from
+their schematics with the kit's junction areas and estimated wire loads, so
+every figure below is marked extracted core. The Verilog-A model does not
+exist yet. The run ends in SIGNOFF OPEN. `signoff run signoff/ls_core.toml`
+passes DRC, LVS and the extraction of the core and its phase-margin row, and
+ends in SIGNOFF PASS.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Input offset at gain 32, sigma of 30 samples | ≤ 1.0 mV | 0.776 mV | ff_hot |
-| Gain error at gain 32 | ≤ 1.0% | 0.022% | ff_hot |
-| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.027% | ff_hot |
-| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.080% | ss_cold |
-| DC CMRR at gain 32, worst of 30 samples | ≥ 60 dB | 69.7 dB | ff_hot, sample 8 |
-| Phase margin at gain 4 | ≥ 55° | 73.1° | ff_hot |
-| Phase margin at gain 4, test bus on | ≥ 55° | 67.6° | ff_hot |
-| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 116 kHz | ss_cold |
-| Test-mode offset less normal-mode offset | ≤ 100 µV | 4.8 µV | ss_cold |
-| VDDA supply current, zero input | ≤ 350 µA | 161 µA | tt |
-| Whole circuit, failed checks | 0 | 0 | tt |
-| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.089% | ff_hot |
-| Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.45 V | ff_hot |
-| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot |
-| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all |
-| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot |
-| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 49.5 nV/√Hz, missed | tt |
-| DC CMRR, worst of 30 samples (stretch) | ≥ 80 dB | 69.7 dB, missed | ff_hot, sample 8 |
-| Model gain against transistors | ≤ 0.2% | not built | - |
+| Figure | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Input offset at gain 32, sigma of the mismatch samples | ≤ 1.0 mV | 0.811 mV (30 samples), 0.809 mV (29 of 30) | tt, ss_cold | extracted core |
+| Gain error at gain 32 | ≤ 1.0% | 0.023% | ff_hot | extracted core |
+| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.029% | ff_hot | extracted core |
+| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.198% | ff_hot | extracted core |
+| DC CMRR at gain 32, worst of the mismatch samples | ≥ 60 dB | 71.6 dB | ff_hot | extracted core |
+| Phase margin at gain 4 | ≥ 55° | 75.0° | ff_hot | extracted core |
+| Phase margin at gain 4, test bus on | ≥ 55° | 69.5° | ff_hot | extracted core |
+| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 141 kHz | ss_cold | extracted core |
+| Test-mode offset less normal-mode offset | ≤ 100 µV | 4.8 µV | ss_cold | extracted core |
+| VDDA supply current, zero input | ≤ 350 µA | 178 µA | tt | extracted core |
+| Whole circuit, failed checks | 0 | 0 | tt | extracted core |
+| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.198% | ff_hot | extracted core |
+| Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.43 V | ff_hot | extracted core |
+| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot | extracted core |
+| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all | extracted core |
+| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot | extracted core |
+| Fresh operating points with no hints, transient fallbacks | 0 | 0 | all | extracted core |
+| Current from the ATEST_IN pin, St off, INP at -0.45 V | ≤ 1 µA | 0.0091 µA | ff_hot | extracted core |
+| Gain-32 deviation from a straight line over ± 0.95 of full scale | ≤ 0.02% | 0.0043% | ff_hot | extracted core |
+| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 34.5 nV/√Hz | tt | extracted core |
+| DC CMRR, worst of the mismatch samples (stretch) | ≥ 80 dB | 71.6 dB, missed | ff_hot | extracted core |
+| Model gain against transistors | ≤ 0.2% | not built | - | - |
+
+The offset and CMRR rows hold on 89 of their 90 mismatch runs. At ss_cold
+sample 25 the operating point is found only by ngspice's transient fallback,
+which voids that run, so both rows stand in signoff/pending (doc/failures.md,
+F8). The phase margin and bandwidth figures are the stability and bandwidth
+benches of the same run. The stability bench run alone on the core in
+signoff/ls_core.toml gives the same 75.0° at ff_hot.
+
+The layout of ls_core measures 52,428 µm² (signoff's ls_core.area_um2). The
+project's own check of two of the kit's rules (`make kit-rules`,
+layout/kit_rules.py) finds every N+ area outside a well within 14.7 µm of a
+substrate tie (LU.b, at most 20 µm) and no spacing violation beside wide
+lines on Metal1 to Metal5 or TopMetal2.
+
+Each block's shortest bench was also run at the crossings that the
+specification's ranges allow (`make crossings`, doc/crossings.md).
 
 ## 4 Use
 
-Two commands set up and check the design:
+The commands below build and check the design:
 
 | Command | Does |
 |---|---|
-| `make run` | builds the controller and simulates every bench of the whole circuit at tt, printing its figures |
-| `make test` | what CI runs: the controller's Icarus smoke test, the generator checks, the measurement tests and `signoff run` on each configuration in signoff/ |
+| `make gds` | draws ls_core into build/gds/ls_core.gds and renews layout/ls_core.png |
+| `make run` | builds the controller and the core and simulates every bench of the whole circuit at tt, printing its figures |
+| `make kit-rules` | measures LU.b and the wide-line spacing rules on the drawn core |
+| `make crossings` | runs each block's shortest bench at the five crossings, outside CI |
+| `make test` | what CI runs: the controller's Icarus smoke test, the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
 
 The project needs these tools on the path: ngspice with OSDI and d_cosim,
-Icarus Verilog (iverilog, vvp), yosys, Python 3 with numpy and pytest, and
-`signoff`, the sign-off command installed on the machine. `signoff` judges
-every row of the specification. Only its last line SIGNOFF PASS means signed
-off. The run ends in SIGNOFF OPEN while items stand in signoff/pending, which
-`make test` prints.
+Icarus Verilog (iverilog, vvp), yosys, KLayout with its Python module and the
+PDK's PCells (used through $PYTHON_EXE where it is set), Magic and netgen for
+signoff's drawn checks, Python 3 with numpy and pytest, and `signoff`, the
+sign-off command installed on the machine. `signoff` judges every row of the
+specification. Only its last line SIGNOFF PASS means signed off. The run
+ends in SIGNOFF OPEN while items stand in signoff/pending, which `make test`
+prints.
+
+Each bench's measurement voids a run in which ngspice reached an operating
+point through its transient fallback, because that fallback reports success
+even where the state is not the circuit's own.
 
 .ci/run installs make and the Python packages and then calls `make test`.
-On a clean clone with an empty HOME, .ci/run took 367 s of wall time on 8
-cores, of which the spec check of `signoff run` took 365 s.
+On a clean clone with an empty HOME, .ci/run took WALL s of wall time on 8
+cores.
 
 ## 5 Open items
 
-signoff/pending lists every row not met and every part not built yet: the drawn
-and extracted core, the Verilog-A model and its bench, the controller's full
-bench, reset test and OpenROAD flow, the test program, the four planted faults,
-the datasheet and the crossing runs. The noise and CMRR stretch rows are
-missed and gate nothing (section 3).
+signoff/pending lists every row not met and every part not built yet: the
+Verilog-A model and its bench, the controller's full bench, reset test and
+OpenROAD flow, the test program, the two planted faults still to come (one
+that moves a figure of the model, one in the logic) and the datasheet. It
+also holds the offset and CMRR rows for the one mismatch sample that is void
+(section 3). The CMRR stretch row is missed and gates nothing.
 
-At ff_hot some operating points of the offset, gain, cmrr, stability and
-testmode benches converge only through ngspice's transient fallback, and
-`signoff run` prints a note for each such bench. doc/failures.md (F3, F4)
-gives the cause as far as it was found and the settings that make every
-mismatch sample converge.
+Two faults are planted and caught: a tap clamp of the layout wired one tap
+off (tests/faults/layout_tap8_clamp_one_tap_off.patch, refused by LVS in
+signoff/ls_core.toml) and the start-up injector's gate on the wrong node
+(tests/faults/startup_injector_gate.patch, caught by the startup row).
 
-doc/design_review.rst keeps the review of the plan with the bench that covers
-each finding, and doc/failures.md the design failures met so far.
+doc/design_review.rst keeps the reviews with the bench that covers each
+finding, doc/failures.md the design failures met so far, and doc/crossings.md
+the crossing runs.

@@ -112,6 +112,18 @@ ngspice has no setting that turns the transient fallback into a failure, so
 measure.py reads each run's log and voids any run in which the fallback
 started.
 
+One mismatch sample still needs the fallback: ss_cold sample 25, in the
+offset and cmrr benches, so both rows stand in signoff/pending. The offset
+bench now takes both of its figures from one sweep, so each sample solves one
+operating point from scratch instead of two. Simulator settings were tried on
+the 30 ss_cold samples of both benches (signoff sim with --samples 30, outside
+CI). itl2 = 100 failed sample 1, gminfactor = 5 samples 9 and 26,
+gminfactor = 2 or 3 sample 7 twice, and rshunt = 1e10 sample 1, so a setting
+only moves the failure to another sample, and the configuration keeps
+rshunt = 1e12 alone. Replacing a block by ideal sources changes the order of
+the mismatch draws, so those runs could not single out a block for this
+sample. The cause is not found yet.
+
 ## F9 Lead capacitors undersized on the extracted core
 
 With the tap-switch halves at 4u/2u and the core extracted, the 0.29 pF lead
