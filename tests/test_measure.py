@@ -450,17 +450,12 @@ def test_op_worst_output_error_either_sign(tmp_path, bad):
     assert measure.bench_op(tmp_path, 27.0)["out_err_max_mv"] == pytest.approx(100.0)
 
 
-def test_op_missing_point_fails(tmp_path):
+@pytest.mark.parametrize("old, new", [("out_4_low", "out_4_lo"),
+                                      ("refs_8_zero = 1.2", "refs_8_zero = 0")],
+                         ids=["missing point", "unsolved point"])
+def test_op_bad_point_fails(tmp_path, old, new):
     op_case(tmp_path, CLEAN_LOG)
-    text = (tmp_path / "op_points.txt").read_text().replace("out_4_low", "out_4_lo")
-    (tmp_path / "op_points.txt").write_text(text)
-    with pytest.raises(measure.MeasureError):
-        measure.bench_op(tmp_path, 27.0)
-
-
-def test_op_unsolved_point_fails(tmp_path):
-    op_case(tmp_path, CLEAN_LOG)
-    text = (tmp_path / "op_points.txt").read_text().replace("refs_8_zero = 1.2", "refs_8_zero = 0")
+    text = (tmp_path / "op_points.txt").read_text().replace(old, new)
     (tmp_path / "op_points.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.bench_op(tmp_path, 27.0)
