@@ -87,8 +87,8 @@ column for each crossing.
 | gain.gain_err_leak_g4_pct | ≤ 1 % | 0.079555 | 0.19976 | 0.048445 | 0.092014 | 0.2101 |
 | stleak.iatest_ua | ≤ 1 uA | 4.9582e-08 | 0.0091236 | 0.00058929 | 5.0514e-08 | 0.0091182 |
 | stleak.ilp_junction_ua | - | 0.00055114 | 2.9259 | 2.9259 | 0.00055111 | 2.926 |
-| testmode.dvos_uv | ≤ 100 uV | 1.8913 | 4.6339 | 7.4736 | 4.6346 | 2.8137 |
-| testmode.vos_short_mv | - | -0.13523 | -0.18467 | -0.142 | -0.15535 | -0.16109 |
+| testmode.dvos_uv | ≤ 100 uV | 1.8913 | 4.6339 | 7.4736 | 4.6346 | 2.8357 |
+| testmode.vos_short_mv | - | -0.13523 | -0.18467 | -0.142 | -0.15535 | -0.16111 |
 | testmode.vos_normal_mv | - | -0.13334 | -0.18003 | -0.13453 | -0.15072 | -0.15827 |
 | system.failures | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | system.gain_err_max_pct | ≤ 1 % | 0.079606 | 0.19976 | 0.077458 | 0.092053 | 0.2101 |
@@ -102,18 +102,15 @@ tap-leakage case at ff_passives_wcs.
 
 ## 4 Failures
 
-No run at a crossing failed. The ff_hot run that ff_passives_wcs starts
-from is not itself a crossing and is not in the table. In that run the
-testmode bench reached its operating point only through ngspice's transient
-fallback, which voids it, as README section 5 describes for ff_hot. The
-rerun of the same deck with res_wcs and cap_wcs converged without the
-fallback.
+No run at a crossing failed, and no log of the 35 runs, nor of the ff_hot and
+ss_cold runs that the last two crossings start from, shows ngspice's
+transient operating point fallback.
 
 ## 5 Running the crossings
 
 `make crossings` builds the controller model and the core's GDS, then runs
 scripts/crossings.py, which runs at most two simulations at a time and took
-11 minutes of wall time for the run above. Each crossing gets its own folder under
+9 minutes of wall time for the run above. Each crossing gets its own folder under
 build/crossings/, with signoff.log and one run folder per bench, and the
 whole table is written to build/crossings/table.md and printed before the
 script exits. The exit status is 1 when any run failed or any figure missed

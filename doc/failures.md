@@ -122,7 +122,24 @@ gminfactor = 2 or 3 sample 7 twice, and rshunt = 1e10 sample 1, so a setting
 only moves the failure to another sample, and the configuration keeps
 rshunt = 1e12 alone. Replacing a block by ideal sources changes the order of
 the mismatch draws, so those runs could not single out a block for this
-sample. The cause is not found yet.
+sample.
+
+A later look at the same sample (offset bench, ss_cold, sample 25, its
+run folder's deck with `op` in place of the sweep, outside CI) kept the
+mismatch draws fixed by changing only options, nodesets, added sources and
+sizes, none of which draws a number. itl1 = 300 or 1000, gminsteps = 20 or
+100, srcsteps = 20 or 50 and gmin = 1e-11 all failed the same way. The
+transient fallback's point is the circuit's own (OUT 1.1916 V against REF
+1.2 V). Holding any one of vbp, vbn, vbpc, VSW, v1, OUT, or a shifter
+output that sits at VSW, at that point with an ideal source let gmin
+stepping converge; holding vbnc, the tail node or a shifter output at 0 V
+did not, nor did 1 Gohm from the off tap switches' middle nodes to VSSA.
+A shorter start-up pull-up (l = 50u) converged, while the pull-up's gate on
+VSSA, a wider injector or a wider pull-down did not. So the stepping path
+of this sample passes close to a turning point that runs through the bias
+and the VSW rail into the shifter outputs, and no single block or setting
+removes it. The cause is not found yet, and the sample stays a pending
+item of both rows.
 
 ## F9 Lead capacitors undersized on the extracted core
 
