@@ -185,9 +185,9 @@ named in doc/failures.md.
        feedback loop, and the tmux requests come from the latch nodes at
        VDDA level (failures F8). Every ``.nodeset`` is gone but the start-up
        bench's reference point. A run whose log shows the fallback is void.
-       One mismatch sample (ss_cold, sample 25) still needs the fallback in
-       the offset and cmrr benches and stands in signoff/pending (failures
-       F8).
+       One mismatch sample (ss_cold, sample 25) still fails gmin and source
+       stepping in the offset and cmrr benches and stands in
+       signoff/pending (failures F8).
      - op bench, six fresh points at gains 4 and 8 and V_cm -0.2, 0 and
        0.5 V (row op_fallbacks, 0 at every corner); every bench voids a run
        with the fallback

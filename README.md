@@ -115,9 +115,15 @@ ends in SIGNOFF PASS.
 | Model gain against transistors | ≤ 0.2% | not built | - | - |
 
 The offset and CMRR rows hold on 89 of their 90 mismatch runs. At ss_cold
-sample 25 the operating point is found only by ngspice's transient fallback,
-which voids that run, so both rows stand in signoff/pending (doc/failures.md,
-F8). The phase margin and bandwidth figures are the stability and bandwidth
+sample 25 gmin and source stepping fail: the offset bench's point is found
+only by ngspice's transient fallback, which voids that run, and in the cmrr
+bench the fallback itself stops with "timestep too small". Both rows stand
+in signoff/pending (doc/failures.md, F8), and signoff prints no figure for
+them. Their figures above are read from the same run's per-sample outputs
+(each run folder's post.log under build/signoff/ledgersense/spec/offset and
+spec/cmrr): the offset sigma is 0.811 mV over 30 samples at tt, 0.809 mV
+over 29 at ss_cold and 0.805 mV over 30 at ff_hot, and the worst CMRR is
+72.1, 72.5 and 71.6 dB at those corners. The phase margin and bandwidth figures are the stability and bandwidth
 benches of the same run. The stability bench run alone on the core in
 signoff/ls_core.toml gives the same 75.0° at ff_hot.
 
@@ -156,7 +162,7 @@ point through its transient fallback, because that fallback reports success
 even where the state is not the circuit's own.
 
 .ci/run installs make and the Python packages and then calls `make test`.
-On a clean clone with an empty HOME, .ci/run took WALL s of wall time on 8
+On a clean clone with an empty HOME, .ci/run took 423 s of wall time on 8
 cores.
 
 ## 5 Open items

@@ -112,8 +112,11 @@ ngspice has no setting that turns the transient fallback into a failure, so
 measure.py reads each run's log and voids any run in which the fallback
 started.
 
-One mismatch sample still needs the fallback: ss_cold sample 25, in the
-offset and cmrr benches, so both rows stand in signoff/pending. The offset
+One mismatch sample still fails gmin and source stepping: ss_cold sample
+25, in the offset and cmrr benches. The offset bench then reaches its point
+through the transient fallback, which voids the run, and in the cmrr bench
+the fallback stops with "timestep too small", so both rows stand in
+signoff/pending. The offset
 bench now takes both of its figures from one sweep, so each sample solves one
 operating point from scratch instead of two. Simulator settings were tried on
 the 30 ss_cold samples of both benches (signoff sim with --samples 30, outside
