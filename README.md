@@ -84,7 +84,8 @@ signoff/ledgersense.toml` on this revision, which writes the full table to
 build/signoff/ledgersense/spec/table.md. In that run ls_core is simulated from
 its extracted layout (Magic, capacitance only) and the other blocks from
 their schematics with the kit's junction areas and estimated wire loads, so
-every figure below is marked extracted core. The Verilog-A model does not
+every figure of a bench that holds the core is marked extracted core. The
+start-up bench holds ls_bias alone, so its two figures are schematic. The Verilog-A model does not
 exist yet. The run ends in SIGNOFF OPEN. `signoff run signoff/ls_core.toml`
 passes DRC, LVS and the extraction of the core and its phase-margin row, and
 ends in SIGNOFF PASS.
@@ -104,8 +105,8 @@ ends in SIGNOFF PASS.
 | Whole circuit, failed checks | 0 | 0 | tt | extracted core |
 | Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.198% | ff_hot | extracted core |
 | Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.43 V | ff_hot | extracted core |
-| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot | extracted core |
-| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all | extracted core |
+| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot | schematic (ls_bias alone) |
+| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all | schematic (ls_bias alone) |
 | Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot | extracted core |
 | Fresh operating points with no hints, transient fallbacks | 0 | 0 | all | extracted core |
 | Current from the ATEST_IN pin, St off, INP at -0.45 V | ≤ 1 µA | 0.0091 µA | ff_hot | extracted core |
@@ -127,7 +128,8 @@ over 29 at ss_cold and 0.805 mV over 30 at ff_hot, and the worst CMRR is
 benches of the same run. The stability bench run alone on the core in
 signoff/ls_core.toml gives the same 75.0° at ff_hot.
 
-The layout of ls_core measures 52,428 µm² (signoff's ls_core.area_um2). The
+The layout of ls_core measures 52,428 µm² (ls_core.area_um2 from `signoff run
+signoff/ls_core.toml`, drawn layout). The
 project's own check of two of the kit's rules (`make kit-rules`,
 layout/kit_rules.py) finds every N+ area outside a well within 14.7 µm of a
 substrate tie (LU.b, at most 20 µm) and no spacing violation beside wide
