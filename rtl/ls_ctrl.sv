@@ -32,17 +32,47 @@ module ls_ctrl (
     logic        frame_rst_n;
     logic [15:0] shift;
     logic [4:0]  count;
+    logic [15:0] next_shift;
 
     assign frame_rst_n = RST_N & SEN;
+    assign next_shift  = {shift[14:0], SDI};
 
     always_ff @(posedge SCK or negedge frame_rst_n) begin
         if (!frame_rst_n) begin
             shift <= '0;
             count <= '0;
         end else begin
-            shift <= {shift[14:0], SDI};
+            shift <= next_shift;
             if (count != '1)
                 count <= count + 5'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Staged word
+    // ------------------------------------------------------------------------
+
+    // Written on SCK edges only and cleared by RST_N alone, so nothing that
+    // SEN clears is read at SEN's fall. staged_ok holds only if the frame's
+    // last edge was its sixteenth; frame_seq toggles on each frame's first
+    // edge, so a frame with no SCK edge is seen as one.
+    logic       staged_ok;
+    logic [5:0] staged_word;
+    logic       frame_seq;
+
+    always_ff @(posedge SCK or negedge RST_N) begin
+        if (!RST_N) begin
+            staged_ok   <= 1'b0;
+            staged_word <= '0;
+            frame_seq   <= 1'b0;
+        end else begin
+            staged_ok <= (count == 5'(FRAME_BITS - 1))
+                      && (next_shift[15:8] == KEY)
+                      && (next_shift[7:6] == 2'b00);
+            if (count == 5'(FRAME_BITS - 1))
+                staged_word <= next_shift[5:0];
+            if (count == '0)
+                frame_seq <= ~frame_seq;
         end
     end
 
@@ -50,23 +80,20 @@ module ls_ctrl (
     // Mode register
     // ------------------------------------------------------------------------
 
-    // The frame flops are cleared by the same SEN fall that clocks this
-    // register, so its hold rests on the AND gate plus their reset-to-Q delay.
-    // Keep that path as a checked hold timing exception in the flow.
-    logic       frame_valid;
+    logic       seen_seq;
     logic [5:0] word;
 
-    assign frame_valid = (count == 5'(FRAME_BITS))
-                      && (shift[15:8] == KEY)
-                      && (shift[7:6] == 2'b00);
-
     always_ff @(negedge SEN or negedge RST_N) begin
-        if (!RST_N)
-            word <= '0;
-        else if (frame_valid)
-            word <= shift[5:0];
-        else
-            word <= '0;
+        if (!RST_N) begin
+            word     <= '0;
+            seen_seq <= 1'b0;
+        end else begin
+            seen_seq <= frame_seq;
+            if (staged_ok && (frame_seq != seen_seq))
+                word <= staged_word;
+            else
+                word <= '0;
+        end
     end
 
     // ------------------------------------------------------------------------
