@@ -6,9 +6,9 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise system
 
-.PHONY: all rtl gds kit-rules run crossings test unit generated smoke signoff clean
+.PHONY: all rtl gds model kit-rules run crossings test unit generated smoke signoff clean
 
-all: rtl gds
+all: rtl gds model
 
 # --------------------------------------------------------------------------
 # Controller model for co-simulation
@@ -18,6 +18,15 @@ rtl: build/ls_ctrl.vvp
 build/ls_ctrl.vvp: rtl/ls_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# --------------------------------------------------------------------------
+# Verilog-A model
+# --------------------------------------------------------------------------
+model: build/ledgersense.osdi
+
+build/ledgersense.osdi: model/ledgersense.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # --------------------------------------------------------------------------
 # Drawn core and the kit rules measured on it
@@ -47,7 +56,7 @@ crossings: rtl gds
 # --------------------------------------------------------------------------
 # What CI runs
 # --------------------------------------------------------------------------
-test: rtl gds generated smoke unit kit-rules signoff
+test: rtl gds model generated smoke unit kit-rules signoff
 
 generated:
 	$(PYTHON) scripts/gen_ladder.py --check
@@ -59,7 +68,7 @@ smoke:
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl gds
+signoff: rtl gds model
 	signoff lock
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
