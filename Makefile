@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise system
 
-.PHONY: all rtl gds model kit-rules run crossings test unit generated smoke signoff clean
+.PHONY: all rtl gds model model-cards linearity spectra calibration kit-rules run crossings test unit generated smoke signoff clean
 
 all: rtl gds model
 
@@ -27,6 +27,18 @@ model: build/ledgersense.osdi
 build/ledgersense.osdi: model/ledgersense.va
 	mkdir -p build
 	openvaf $< -o $@
+
+# Model cards of the three corners, then the long records on the model
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-cards: rtl gds model
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/ledgersense.toml model --corner $$corner \
+	        --out build/model/$$corner || exit 1; \
+	done
+
+linearity spectra calibration: model-cards
+	$(PYTHON) model/runs.py $@
 
 # --------------------------------------------------------------------------
 # Drawn core and the kit rules measured on it

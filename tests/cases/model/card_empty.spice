@@ -1,0 +1,2 @@
+* nothing
+.model ls_va ledgersense_va

@@ -1,0 +1,140 @@
+# ==========================================================================
+# test_model_fit.py : known answers for the model's fits
+# ==========================================================================
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
+
+
+# --------------------------------------------------------------------------
+# Records and switches
+# --------------------------------------------------------------------------
+def test_switch_records():
+    card = fit.fit_switches(fit.read_records(CASES / "switches_good.txt", "v_in"))
+    assert card["r_sn0"] == pytest.approx(2.56, rel=1e-3)
+    assert card["r_st"] == pytest.approx(86.1)
+    assert card["r_tg"] == pytest.approx(85.1)
+    # Sn rises with its terminal voltage
+    assert card["r_sn1"] > 0.0
+
+
+def test_switch_order_does_not_matter():
+    records = fit.read_records(CASES / "switches_good.txt", "v_in")
+    forward = fit.fit_switches(records)
+    backward = fit.fit_switches(list(reversed(records)))
+    for name in forward:
+        assert backward[name] == pytest.approx(forward[name])
+
+
+@pytest.mark.parametrize("name", ["switches_garbled.txt", "switches_headless.txt",
+                                  "switches_empty.txt", "no_such_file.txt"])
+def test_bad_records_fail(name):
+    with pytest.raises(fit.FitError):
+        fit.fit_switches(fit.read_records(CASES / name, "v_in"))
+
+
+def test_switch_record_missing_a_value_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_switches([{"v_in": 0.0, "r_sn": 2.5}] * 3)
+
+
+# --------------------------------------------------------------------------
+# Ladders
+# --------------------------------------------------------------------------
+def ladder_table(fraction_p, fraction_n):
+    ends = np.array([0.2, 1.2, 2.2])
+    table = {"outl": ends, "ref": np.full(3, 1.2),
+             "iref": np.full(3, -1.2 / 300e3), "iout": -ends / 300e3}
+    for gain in fit.GAINS:
+        table[f"tp{gain}"] = 1.2 * fraction_p[gain] * np.ones(3)
+        table[f"tn{gain}"] = ends * fraction_n[gain]
+    return table
+
+
+def test_ladder_fractions_and_resistance():
+    nominal = {gain: 1.0 / (gain + 1) for gain in fit.GAINS}
+    card, figures = fit.fit_ladders(ladder_table(nominal, nominal))
+    assert card["kp32"] == pytest.approx(1.0 / 33)
+    assert card["kn4"] == pytest.approx(0.2)
+    assert card["r_lad_p"] == pytest.approx(300e3)
+    assert card["r_lad_n"] == pytest.approx(300e3)
+    assert figures["ladder_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("longer", ["p", "n"])
+def test_ladder_mismatch_either_side(longer):
+    nominal = {gain: 1.0 / (gain + 1) for gain in fit.GAINS}
+    moved = dict(nominal)
+    moved[8] = nominal[8] * 1.01
+    fractions = (moved, nominal) if longer == "p" else (nominal, moved)
+    _, figures = fit.fit_ladders(ladder_table(*fractions))
+    assert figures["ladder_mismatch_pct"] == pytest.approx(1.0, rel=0.02)
+
+
+# --------------------------------------------------------------------------
+# OTA
+# --------------------------------------------------------------------------
+def test_error_curve():
+    output = np.linspace(0.2, 2.6, 25)
+    u = output - fit.V_MID
+    error = -20e-6 + u / 1e6 + 3e-7 * u ** 2 - 1e-7 * u ** 3
+    card = fit.fit_error_curve(output, error)
+    assert card["vos"] == pytest.approx(-20e-6, rel=1e-6)
+    assert card["a0"] == pytest.approx(1e6, rel=1e-6)
+    assert card["e2"] == pytest.approx(3e-7, rel=1e-6)
+    assert card["e3"] == pytest.approx(-1e-7, rel=1e-6)
+
+
+def test_error_curve_falling_fails():
+    output = np.linspace(0.2, 2.6, 25)
+    with pytest.raises(fit.FitError):
+        fit.fit_error_curve(output, -(output - fit.V_MID) / 1e6)
+
+
+def two_pole(gbw, fp2, a0=1e6):
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * np.pi * frequency
+    p1 = 2 * np.pi * gbw / a0
+    response = a0 / ((1 + s / p1) * (1 + s / (2 * np.pi * fp2)))
+    return frequency, np.abs(response), np.degrees(np.angle(response))
+
+
+def test_open_loop():
+    frequency, magnitude, phase = two_pole(4e6, 12e6)
+    card, margin = fit.fit_open_loop(frequency, magnitude, phase)
+    assert card["gbw"] == pytest.approx(4e6, rel=0.02)
+    assert card["fp2"] == pytest.approx(12e6, rel=0.03)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(
+        3.7e6 / 12e6)), abs=2.0)
+
+
+def test_open_loop_without_unity_crossing_fails():
+    frequency, magnitude, phase = two_pole(4e6, 12e6)
+    with pytest.raises(fit.FitError):
+        fit.fit_open_loop(frequency, magnitude * 1e-9, phase)
+
+
+def test_noise():
+    frequency = np.logspace(1, 5, 41)
+    thermal = 3e-16
+    white, corner = (20e-9) ** 2, 5e3
+    gain = 1e5 / frequency
+    density = np.sqrt(white * (1 + corner / frequency) + thermal) * gain
+    card = fit.fit_noise(frequency, density, gain, thermal)
+    assert card["en_white"] == pytest.approx(20e-9, rel=1e-3)
+    assert card["f_corner"] == pytest.approx(5e3, rel=1e-3)
+
+
+def test_noise_below_ladders_fails():
+    frequency = np.logspace(1, 5, 41)
+    gain = np.ones_like(frequency)
+    with pytest.raises(fit.FitError):
+        fit.fit_noise(frequency, np.full(41, 10e-9), gain, (20e-9) ** 2)

@@ -1,0 +1,22 @@
+# Model linearity at every gain
+
+This page is written by `make linearity` (model/runs.py linearity) from the runs under build/model_runs; edit the script, not the page.
+
+The model of each corner (fitted by the model bench, `make model-cards`) is swept over the full input scale, ± 1.0 V at the output about REF, at each gain. The table gives the largest distance from the least-squares line in % of the 1.0 V full scale and the slope's error against the nominal gain.
+
+| Corner | Gain | Nonlinearity (% of FS) | Gain error (%) |
+|---|---|---|---|
+| tt | 4 | 0.00015 | +0.0851 |
+| tt | 8 | 0.00018 | +0.0436 |
+| tt | 16 | 0.00025 | +0.0233 |
+| tt | 32 | 0.00039 | +0.0118 |
+| ss_cold | 4 | 0.00014 | +0.0797 |
+| ss_cold | 8 | 0.00014 | +0.0428 |
+| ss_cold | 16 | 0.00016 | +0.0254 |
+| ss_cold | 32 | 0.00021 | +0.0180 |
+| ff_hot | 4 | 0.00168 | +0.0906 |
+| ff_hot | 8 | 0.00211 | +0.0406 |
+| ff_hot | 16 | 0.00286 | +0.0081 |
+| ff_hot | 32 | 0.00434 | -0.0244 |
+
+The worst nonlinearity is 0.00434% of full scale at ff_hot, gain 32, against the 0.02% that the nonlinearity row holds at gain 32 over ± 0.95 of full scale on the transistors.
