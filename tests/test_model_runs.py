@@ -44,9 +44,9 @@ def test_noise_floor():
     assert figures["snr_db"] == pytest.approx(57.0, abs=0.3)
 
 
-def test_noiseless_record_fails():
+def test_signal_bin_beyond_record_fails():
     with pytest.raises(runs.RunError):
-        runs.spectrum_figures(record(-80.0, -90.0), BIN)
+        runs.spectrum_figures(record(-80.0, -90.0, 1e-7), LENGTH)
 
 
 def test_no_signal_fails():
