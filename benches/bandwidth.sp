@@ -1,4 +1,4 @@
-ledgersense bandwidth: closed loop at gain 32 into the load
+ledgersense bandwidth: closed loop at gain 32 into the load, other gains for curves
 * ==========================================================================
 * bandwidth.sp : -3 dB bandwidth at gain 32
 * ==========================================================================
@@ -17,5 +17,16 @@ ac dec 20 100 1e8
 let out_re = real(v(out))
 let out_im = imag(v(out))
 wrdata bandwidth_ac.txt out_re out_im
+
+* the other gains, for the datasheet's curves
+foreach other 4 8 16
+  alterparam gain = $other
+  reset
+  alter VINP acmag = 1
+  ac dec 20 100 1e8
+  let out_re = real(v(out))
+  let out_im = imag(v(out))
+  wrdata bandwidth_ac_g{$other}.txt out_re out_im
+end
 .endc
 .end
