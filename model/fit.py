@@ -221,7 +221,8 @@ def fit_error_curve(output, error):
     e3, e2, e1, e0 = np.polyfit(u, np.asarray(error, dtype=float), 3)
     if e1 <= 0.0:
         raise FitError("the OTA's input error does not rise with its output")
-    return {"vos": e0, "a0": 1.0 / e1, "e2": e2, "e3": e3}
+    # the model's vos is input-referred, opposite to the error the OTA needs
+    return {"vos": -e0, "a0": 1.0 / e1, "e2": e2, "e3": e3}
 
 
 def fit_noise(frequency, density, gain, thermal):

@@ -164,11 +164,12 @@ module ledgersense_va(VDDA, VSSA, VDDD, INP, INN, REF, OUT, ATEST_IN, ATEST,
         // --------------------------------------------------------------------
 
         // Input error needed to hold the output at u from v_mid, with the
-        // finite gain taken by r1 below.
+        // finite gain taken by r1 below. vos is the input-referred offset, as
+        // in Vout = V(REF) + G (Vd + vos), so the OTA needs -vos.
         vid  = V(tap_p, tap_n) + V(xn, VSSA);
         vicm = 0.5 * (V(tap_p, VSSA) + V(tap_n, VSSA));
         u    = V(OUT, VSSA) - v_mid;
-        err  = vos + e2 * u * u + e3 * u * u * u + cm_gain * (vicm - vicm0);
+        err  = -vos + e2 * u * u + e3 * u * u * u + cm_gain * (vicm - vicm0);
 
         // first stage: gm1 into c1, with r1 setting a0
         c1  = 1e-12;

@@ -286,8 +286,99 @@ def spectra():
 # --------------------------------------------------------------------------
 # Calibration
 # --------------------------------------------------------------------------
+CALIBRATION_CONTROL = """\
+set numdgt = 12
+dc VINP -0.02 0.02 0.02
+let out_low = v(out)[0]
+let out_zero = v(out)[1]
+let out_high = v(out)[2]
+let refs_zero = v(refs)[1]
+let in_low = v(inps)[0] - v(inns)[0]
+let in_high = v(inps)[2] - v(inns)[2]
+print out_low out_zero out_high refs_zero in_low in_high > normal.txt
+
+alterparam mode = 1
+alterparam tbus = 1
+reset
+op
+let ref_source = v(refs)
+let atest_short = v(atest)
+print ref_source atest_short > readings.txt
+
+alterparam mode = 2
+reset
+op
+let atest_in_1 = v(atest_in)
+let atest_1 = v(atest)
+print atest_in_1 atest_1 >> readings.txt
+
+alterparam vatest = 0.01875
+reset
+op
+let atest_in_2 = v(atest_in)
+let atest_2 = v(atest)
+print atest_in_2 atest_2 >> readings.txt"""
+
+CALIBRATION_CASES = ((-1e-3, 0.0), (0.0, 0.0), (1e-3, 0.0), (0.0, 0.5), (0.5e-3, -0.5))
+
+
 def calibration():
-    raise RunError("calibration: the test program is not in place yet")
+    """The test program's offset and gain against the model's own."""
+    from testprog import program
+
+    rows = []
+    for corner in CORNERS:
+        base = card_values(card_folder(corner) / "model_card.spice")
+        for added_vos, gain_shift_pct in CALIBRATION_CASES:
+            values = dict(base)
+            values["vos"] = base["vos"] + added_vos
+            # a longer feedback section on both ladders moves the gain alone
+            for side in ("p", "n"):
+                fraction = base[f"k{side}32"]
+                gain = (1.0 - fraction) / fraction * (1.0 + gain_shift_pct / 100.0)
+                values[f"k{side}32"] = 1.0 / (1.0 + gain)
+            tag = f"vos{added_vos * 1e3:+.1f}mv_gain{gain_shift_pct:+.1f}pct"
+            folder = OUT / "calibration" / corner / tag
+            folder.mkdir(parents=True, exist_ok=True)
+            card = folder / "model_card.spice"
+            write_card(card, values)
+            run_model(folder, "calibration", corner, 32, CALIBRATION_CONTROL, card=card)
+
+            normal = measure.read_values(folder / "normal.txt")
+            out_low, out_zero, out_high, refs_zero, in_low, in_high = measure.need(
+                normal, "out_low", "out_zero", "out_high", "refs_zero",
+                "in_low", "in_high")
+            gain_model = measure.gain_two_point(out_low, in_low, out_high, in_high)
+            offset_model = (out_zero - refs_zero) / gain_model
+            answer = program.evaluate(program.read_readings(folder / "readings.txt"), 32)
+            rows.append((corner, added_vos, gain_shift_pct, offset_model * 1e6,
+                         answer["offset_uv"], gain_model, answer["gain"]))
+    lines = ["Each corner's model card is run with an offset added to its fitted "
+             "vos and a gain error set on both ladders' gain-32 taps. In normal "
+             "mode the model's own offset (INP = INN = 0 V, against the REF "
+             "source) and gain (± 20 mV) are read. The same card then gives the "
+             "test program its SHORT reading and two FORCE readings (ATEST_IN at "
+             "0 and 18.75 mV, test bus on, ATEST into 10 pF || 1 MOhm), and "
+             "testprog computes offset and gain from them.", ""]
+    lines += table_lines(
+        ["Corner", "Added offset (mV)", "Gain shift (%)", "Model offset (uV)",
+         "Test program (uV)", "Difference (uV)", "Model gain", "Test program gain",
+         "Difference (%)"],
+        [(corner, f"{vos * 1e3:+.1f}", f"{shift:+.1f}", f"{offset:.1f}",
+          f"{measured:.1f}", f"{measured - offset:+.2f}", f"{gain:.4f}",
+          f"{measured_gain:.4f}", f"{(measured_gain / gain - 1) * 100:+.4f}")
+         for corner, vos, shift, offset, measured, gain, measured_gain in rows])
+    worst_offset = max(abs(row[4] - row[3]) for row in rows)
+    worst_gain = max(abs(row[6] / row[5] - 1) * 100 for row in rows)
+    lines += ["", f"Over these {len(rows)} runs the test program's offset is within "
+              f"{worst_offset:.2f} uV of the model's own and its gain within "
+              f"{worst_gain:.4f}%. Under FORCE ladder N stays on INN while ladder P "
+              "takes ATEST_IN through St, and the test bus passes ATEST through "
+              "its gate into 1 MOhm, so both readings carry small terms of "
+              "their own."]
+    write_doc("calibration", "Model calibration through the test program", lines)
+    print(f"calibration: offset within {worst_offset:.2f} uV, gain within "
+          f"{worst_gain:.4f} %")
 
 
 def main(argv):

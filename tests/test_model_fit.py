@@ -87,7 +87,7 @@ def test_error_curve():
     u = output - fit.V_MID
     error = -20e-6 + u / 1e6 + 3e-7 * u ** 2 - 1e-7 * u ** 3
     card = fit.fit_error_curve(output, error)
-    assert card["vos"] == pytest.approx(-20e-6, rel=1e-6)
+    assert card["vos"] == pytest.approx(20e-6, rel=1e-6)
     assert card["a0"] == pytest.approx(1e6, rel=1e-6)
     assert card["e2"] == pytest.approx(3e-7, rel=1e-6)
     assert card["e3"] == pytest.approx(-1e-7, rel=1e-6)
