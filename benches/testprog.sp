@@ -34,20 +34,29 @@ let ref_source = v(refs)
 let atest_short = v(atest)
 print ref_source atest_short > testprog_readings.txt
 
-* FORCE with the test bus on, ATEST_IN at -0.6 and +0.6 of full scale
-* over gain 32, INN at 0 V
+* FORCE with the test bus on, INN at 0 V, ATEST_IN at 0 V and at 0.6 of
+* full scale over gain 32, both inside the test mode's 0 to 0.5 V. Each
+* reading is a fresh operating point, as in the testmode bench, because a DC
+* sweep from 0 V needed the transient fallback at its first point in one
+* mismatch sample at tt where a plain op converged.
 alterparam mode = 2
 reset
-dc VATI -0.01875 0.01875 0.0375
-let atest_in_1 = v(atest_in)[0]
-let atest_in_2 = v(atest_in)[1]
-let atest_1 = v(atest)[0]
-let atest_2 = v(atest)[1]
-let source_1 = v(atis)[0]
-let source_2 = v(atis)[1]
-let refs_1 = v(refs)[0]
-let refs_2 = v(refs)[1]
-print atest_in_1 atest_1 atest_in_2 atest_2 >> testprog_readings.txt
-print source_1 source_2 refs_1 refs_2 > testprog_checks.txt
+op
+let atest_in_1 = v(atest_in)
+let atest_1 = v(atest)
+let source_1 = v(atis)
+let refs_1 = v(refs)
+print atest_in_1 atest_1 >> testprog_readings.txt
+print source_1 refs_1 > testprog_checks.txt
+
+alterparam vatest = 0.01875
+reset
+op
+let atest_in_2 = v(atest_in)
+let atest_2 = v(atest)
+let source_2 = v(atis)
+let refs_2 = v(refs)
+print atest_in_2 atest_2 >> testprog_readings.txt
+print source_2 refs_2 >> testprog_checks.txt
 .endc
 .end

@@ -148,6 +148,7 @@ The commands below build and check the design:
 | `make run` | builds the controller and the core and simulates every bench of the whole circuit at tt, printing its figures |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the five crossings, outside CI |
+| `python3 -m testprog READINGS --gain 32` | the production test program: offset, gain and gain error of a part from its SHORT and FORCE readings (doc/testprog.md) |
 | `make test` | what CI runs: the controller's Icarus smoke test, the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
 
 The project needs these tools on the path: ngspice with OSDI and d_cosim,
@@ -171,10 +172,11 @@ cores.
 
 signoff/pending lists every row not met and every part not built yet: the
 Verilog-A model and its bench, the controller's full bench, reset test and
-OpenROAD flow, the test program, the two planted faults still to come (one
+OpenROAD flow, the two planted faults still to come (one
 that moves a figure of the model, one in the logic) and the datasheet. It
 also holds the offset and CMRR rows for the one mismatch sample that is void
-(section 3). The CMRR stretch row is missed and gates nothing.
+(section 3), and the test program's two rows for two void mismatch samples
+at ff_hot (doc/testprog.md). The CMRR stretch row is missed and gates nothing.
 
 Two faults are planted and caught: a tap clamp of the layout wired one tap
 off (tests/faults/layout_tap8_clamp_one_tap_off.patch, refused by LVS in
