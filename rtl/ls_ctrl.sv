@@ -55,7 +55,9 @@ module ls_ctrl (
     // Written on SCK edges only and cleared by RST_N alone, so nothing that
     // SEN clears is read at SEN's fall. staged_ok holds only if the frame's
     // last edge was its sixteenth; frame_seq toggles on each frame's first
-    // edge, so a frame with no SCK edge is seen as one.
+    // edge, so a frame with no SCK edge is seen as one. SCK may run while SEN
+    // is low (a shared bus), so frame_seq moves only with SEN high, to avoid
+    // an odd number of such edges hiding the next frame.
     logic       staged_ok;
     logic [5:0] staged_word;
     logic       frame_seq;
@@ -71,7 +73,7 @@ module ls_ctrl (
                       && (next_shift[7:6] == 2'b00);
             if (count == 5'(FRAME_BITS - 1))
                 staged_word <= next_shift[5:0];
-            if (count == '0)
+            if (SEN && count == '0)
                 frame_seq <= ~frame_seq;
         end
     end
