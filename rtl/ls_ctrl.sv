@@ -102,19 +102,24 @@ module ls_ctrl (
     // Output decode
     // ------------------------------------------------------------------------
 
+    logic [5:0] mode;
     logic       short_on;
     logic       force_on;
     logic [1:0] gain_code;
 
-    assign short_on  = word[0];
-    assign force_on  = word[1] & ~word[0];
-    assign gain_code = word[3] ? word[5:4] : {GAIN1, GAIN0};
+    // RST_N masks the word as well as clearing it. In RTL simulation a clear
+    // acts only on an edge, so with RST_N tied low from time zero the outputs
+    // would otherwise stay unknown.
+    assign mode      = word & {6{RST_N}};
+    assign short_on  = mode[0];
+    assign force_on  = mode[1] & ~mode[0];
+    assign gain_code = mode[3] ? mode[5:4] : {GAIN1, GAIN0};
 
     assign NORM_P = ~(short_on | force_on);
     assign NORM_N = ~short_on;
     assign TEST_P = short_on | force_on;
     assign TEST_N = short_on;
-    assign TBUS   = word[2];
+    assign TBUS   = mode[2];
 
     assign SEL4   = (gain_code == 2'd0);
     assign SEL8   = (gain_code == 2'd1);
