@@ -162,3 +162,23 @@ measure.py stopped with an error. signoff counts a bench that gives no value
 as no catch. A bias that never gets there now reads the whole 60 us window
 after the ramp as its start-up time, a lower bound that fails the row, and
 its end current against the reference fails startup_final.
+
+## F11 SCK edges between frames hid the next frame
+
+The logic bench refused a valid frame that followed an odd number of SCK
+rises with SEN low, as on an SPI bus shared with another device (766 of
+43071 checks failed, tests/ctrl/ls_ctrl_tb.sv in Icarus on the RTL before
+the fix). frame_seq toggled on every SCK rise with the frame count at zero,
+which holds between frames too, so the frame's own first edge brought it
+back to seen_seq. frame_seq now toggles only with SEN high, and the bench
+passes.
+
+## F12 Outputs unknown with RST_N tied low
+
+The RTL met the trouble of F7 in Icarus as well. With RST_N tied low from
+time zero, as where the test port is kept off, the registers saw no reset
+edge, and the reset test found all nine outputs unknown (reset_unknown 9).
+RST_N now also masks the test word ahead of the decode, so every output is
+defined while RST_N is low. In RTL simulation the registers themselves still
+clear only on a fall of RST_N (one from unknown counts), which the d_cosim
+wrapper of F7 gives them.
