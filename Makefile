@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise system
 
-.PHONY: all rtl gds kit-rules run crossings test unit generated smoke signoff clean
+.PHONY: all rtl gds kit-rules run crossings test unit generated signoff clean
 
 all: rtl gds
 
@@ -47,14 +47,11 @@ crossings: rtl gds
 # --------------------------------------------------------------------------
 # What CI runs
 # --------------------------------------------------------------------------
-test: rtl gds generated smoke unit kit-rules signoff
+test: rtl gds generated unit kit-rules signoff
 
 generated:
 	$(PYTHON) scripts/gen_ladder.py --check
 	$(PYTHON) scripts/gen_system.py --check
-
-smoke:
-	tests/ctrl/run_smoke.sh
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

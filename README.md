@@ -65,7 +65,8 @@ directly or place sim/ls_ctrl.spice, the d_cosim wrapper of rtl/ls_ctrl.sv.
 
 A test frame is 16 bits, MSB first, while SEN is high: the key 0xA5, then the
 test word. A wrong key, a frame of other than 16 bits or RST_N low returns
-normal mode.
+normal mode. SCK edges while SEN is low are ignored, and the outputs show
+normal mode for as long as RST_N is low.
 
 | Word bit | Name | Effect |
 |---|---|---|
@@ -148,7 +149,14 @@ The commands below build and check the design:
 | `make run` | builds the controller and the core and simulates every bench of the whole circuit at tt, printing its figures |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the five crossings, outside CI |
-| `make test` | what CI runs: the controller's Icarus smoke test, the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
+| `make test` | what CI runs: the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
+
+The controller's RTL is checked by the command bench `logic` of
+signoff/ledgersense.toml (tests/ctrl/run_logic.py). Its testbench compares
+every output with a reference model of the protocol over directed cases and
+2000 seeded random frames, and its reset test counts the outputs left
+unknown under and after reset. `signoff sim signoff/ledgersense.toml logic
+--corner tt` runs both in about a second.
 
 The project needs these tools on the path: ngspice with OSDI and d_cosim,
 Icarus Verilog (iverilog, vvp), yosys, KLayout with its Python module and the
@@ -170,16 +178,17 @@ cores.
 ## 5 Open items
 
 signoff/pending lists every row not met and every part not built yet: the
-Verilog-A model and its bench, the controller's full bench, reset test and
-OpenROAD flow, the test program, the two planted faults still to come (one
-that moves a figure of the model, one in the logic) and the datasheet. It
-also holds the offset and CMRR rows for the one mismatch sample that is void
-(section 3). The CMRR stretch row is missed and gates nothing.
+Verilog-A model and its bench, the controller's OpenROAD flow, the test
+program, the planted fault that moves a figure of the model, and the
+datasheet. It also holds the offset and CMRR rows for the one mismatch
+sample that is void (section 3). The CMRR stretch row is missed and gates nothing.
 
-Two faults are planted and caught: a tap clamp of the layout wired one tap
+Three faults are planted and caught: a tap clamp of the layout wired one tap
 off (tests/faults/layout_tap8_clamp_one_tap_off.patch, refused by LVS in
-signoff/ls_core.toml) and the start-up injector's gate on the wrong node
-(tests/faults/startup_injector_gate.patch, caught by the startup row).
+signoff/ls_core.toml), the start-up injector's gate on the wrong node
+(tests/faults/startup_injector_gate.patch, caught by the startup row) and
+the key compared on its low seven bits (tests/faults/logic_key_compare.patch,
+caught by the logic_bench row).
 
 doc/design_review.rst keeps the reviews with the bench that covers each
 finding, doc/failures.md the design failures met so far, and doc/crossings.md
