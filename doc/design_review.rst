@@ -160,11 +160,11 @@ smallest scope that shows it.
 ===============================================
 
 The first cut was placed in a plain deck as a user would place it, with no
-hints, and the plan of the drawn core was read against the kit's rules. The
-table below keeps each finding with the run that covers it. Figures marked
-extracted come from ``signoff run`` with ls_core simulated from its Magic
-extraction; block and plain-deck figures come from runs outside CI that are
-named in doc/failures.md.
+hints, its RTL was read, and the plan of the drawn core was read against the
+kit's rules. The table below keeps each finding with the run that covers it.
+Figures marked extracted come from ``signoff run`` with ls_core simulated
+from its Magic extraction; block and plain-deck figures come from runs
+outside CI that are named in doc/failures.md.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +231,19 @@ named in doc/failures.md.
      - Nonlinearity bench at gain 32 over ± 0.95 of full scale, against
        the least-squares line.
      - row nonlinearity_g32, at most 0.02% of full scale at every corner
+   * - R18
+     - The controller's mode register was clocked by the fall of SEN, and
+       the same fall cleared the frame register through an AND gate. Its
+       hold rested on that gate and a reset-to-Q delay racing the clock
+       tree, and the RTL asked the flow for a hold exception. Where the
+       clear wins at the fast corner, a valid frame is captured half
+       cleared, so it is refused or takes the wrong gain code.
+     - medium
+     - The sixteenth SCK edge stages the key and reserved-bit check
+       (staged_ok) and the test word (staged_word) in registers that only
+       RST_N clears, and SEN's fall commits them to the mode register.
+       frame_seq toggles on a frame's first SCK edge with SEN high, so a
+       frame with no SCK edge is refused. No register that SEN clears is
+       read at its fall, and the flow takes no timing exception.
+     - logic bench (rows logic_bench and logic_reset); row flow_hold_slack
+       at the slow and fast corners with no timing exception in the flow
