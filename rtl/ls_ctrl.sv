@@ -55,7 +55,9 @@ module ls_ctrl (
     // Written on SCK edges only and cleared by RST_N alone, so nothing that
     // SEN clears is read at SEN's fall. staged_ok holds only if the frame's
     // last edge was its sixteenth; frame_seq toggles on each frame's first
-    // edge, so a frame with no SCK edge is seen as one.
+    // edge, so a frame with no SCK edge is seen as one. SCK may run while SEN
+    // is low (a shared bus), so frame_seq moves only with SEN high, to avoid
+    // an odd number of such edges hiding the next frame.
     logic       staged_ok;
     logic [5:0] staged_word;
     logic       frame_seq;
@@ -71,7 +73,7 @@ module ls_ctrl (
                       && (next_shift[7:6] == 2'b00);
             if (count == 5'(FRAME_BITS - 1))
                 staged_word <= next_shift[5:0];
-            if (count == '0)
+            if (SEN && count == '0)
                 frame_seq <= ~frame_seq;
         end
     end
@@ -100,19 +102,24 @@ module ls_ctrl (
     // Output decode
     // ------------------------------------------------------------------------
 
+    logic [5:0] mode;
     logic       short_on;
     logic       force_on;
     logic [1:0] gain_code;
 
-    assign short_on  = word[0];
-    assign force_on  = word[1] & ~word[0];
-    assign gain_code = word[3] ? word[5:4] : {GAIN1, GAIN0};
+    // RST_N masks the word as well as clearing it. In RTL simulation a clear
+    // acts only on an edge, so with RST_N tied low from time zero the outputs
+    // would otherwise stay unknown.
+    assign mode      = word & {6{RST_N}};
+    assign short_on  = mode[0];
+    assign force_on  = mode[1] & ~mode[0];
+    assign gain_code = mode[3] ? mode[5:4] : {GAIN1, GAIN0};
 
     assign NORM_P = ~(short_on | force_on);
     assign NORM_N = ~short_on;
     assign TEST_P = short_on | force_on;
     assign TEST_N = short_on;
-    assign TBUS   = word[2];
+    assign TBUS   = mode[2];
 
     assign SEL4   = (gain_code == 2'd0);
     assign SEL8   = (gain_code == 2'd1);
