@@ -4,6 +4,7 @@ ledgersense bandwidth: closed loop at gain 32 into the load, other gains for cur
 * ==========================================================================
 .include $ROOT/cells/ledgersense.spice
 .include $ROOT/benches/bench_common.inc
+.include $ROOT/benches/bench_lines.inc
 .param gain=32 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
 
 XDUT vdda 0 vddd inp inn ref out atest_in atest

@@ -4,6 +4,7 @@ ledgersense stability: loop gain at gain 4 into the load, test bus off and on
 * ==========================================================================
 .include $ROOT/cells/ledgersense.spice
 .include $ROOT/benches/bench_common.inc
+.include $ROOT/benches/bench_lines.inc
 .param gain=4 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
 
 * The loop opens between the second stage's drain and OUT. VPROBE carries the

@@ -4,10 +4,30 @@ ledgersense testprog: test program's offset and gain against normal mode
 * ==========================================================================
 .include $ROOT/cells/ledgersense.spice
 .include $ROOT/benches/bench_common.inc
-.param gain=32 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
+.param gain=32 vcm=0 vdiff=0
 
 XDUT vdda 0 vddd inp inn ref out atest_in atest
 + sel4 sel8 sel16 sel32 norm_p norm_n test_p test_n tbus ledgersense
+
+* ---------------------------------------------------------------------------
+* Test sequence
+* ---------------------------------------------------------------------------
+* The part starts in normal mode, as a tester finds it, and is switched to
+* SHORT at 2 us and to FORCE at 102 us with the test bus on; ATEST_IN steps
+* from 0 V to 0.6 of full scale over gain 32 at 202 us. Test-mode points are
+* reached from the normal-mode point as on a tester, not solved afresh:
+* fresh test-mode points failed gmin and source stepping at ff_hot in two
+* of five mismatch samples (doc/failures.md, F13).
+VSEL4  sel4s  0 0
+VSEL8  sel8s  0 0
+VSEL16 sel16s 0 0
+VSEL32 sel32s 0 {vddd}
+VNP    nps    0 pwl(0 {vddd} 2u {vddd} 2.01u 0)
+VNN    nns    0 pwl(0 {vddd} 2u {vddd} 2.01u 0 102u 0 102.01u {vddd})
+VTP    tps    0 pwl(0 0 2u 0 2.01u {vddd})
+VTN    tns    0 pwl(0 0 2u 0 2.01u {vddd} 102u {vddd} 102.01u 0)
+VTB    tbs    0 pwl(0 0 2u 0 2.01u {vddd})
+VATI   atis   0 pwl(0 0 202u 0 202.01u 18.75m)
 
 .control
 set numdgt = 10
@@ -25,38 +45,20 @@ let in_zero = v(inps)[1] - v(inns)[1]
 let in_high = v(inps)[2] - v(inns)[2]
 print out_low out_zero out_high refs_low refs_zero refs_high in_low in_zero in_high > testprog_normal.txt
 
-* SHORT with the test bus on, ATEST_IN at the normal common mode
-alterparam mode = 1
-alterparam tbus = 1
-reset
-op
-let ref_source = v(refs)
-let atest_short = v(atest)
-print ref_source atest_short > testprog_readings.txt
-
-* FORCE with the test bus on, INN at 0 V, ATEST_IN at 0 V and at 0.6 of
-* full scale over gain 32, both inside the test mode's 0 to 0.5 V. Each
-* reading is a fresh operating point, as in the testmode bench, because a DC
-* sweep from 0 V needed the transient fallback at its first point in one
-* mismatch sample at tt where a plain op converged.
-alterparam mode = 2
-reset
-op
-let atest_in_1 = v(atest_in)
-let atest_1 = v(atest)
-let source_1 = v(atis)
-let refs_1 = v(refs)
-print atest_in_1 atest_1 >> testprog_readings.txt
-print source_1 refs_1 > testprog_checks.txt
-
-alterparam vatest = 0.01875
-reset
-op
-let atest_in_2 = v(atest_in)
-let atest_2 = v(atest)
-let source_2 = v(atis)
-let refs_2 = v(refs)
-print atest_in_2 atest_2 >> testprog_readings.txt
-print source_2 refs_2 >> testprog_checks.txt
+* SHORT, then FORCE at two ATEST_IN levels, each read over the last 5 us
+* of its window
+tran 0.2u 300u 0 0.2u
+meas tran ref_source avg v(refs) from=95u to=100u
+meas tran atest_short avg v(atest) from=95u to=100u
+meas tran atest_in_1 avg v(atest_in) from=195u to=200u
+meas tran atest_1 avg v(atest) from=195u to=200u
+meas tran source_1 avg v(atis) from=195u to=200u
+meas tran refs_1 avg v(refs) from=195u to=200u
+meas tran atest_in_2 avg v(atest_in) from=295u to=300u
+meas tran atest_2 avg v(atest) from=295u to=300u
+meas tran source_2 avg v(atis) from=295u to=300u
+meas tran refs_2 avg v(refs) from=295u to=300u
+print ref_source atest_short atest_in_1 atest_1 atest_in_2 atest_2 > testprog_readings.txt
+print source_1 refs_1 source_2 refs_2 > testprog_checks.txt
 .endc
 .end

@@ -35,6 +35,7 @@ DUT = """\
 .include {card}
 .include {root}/model/ledgersense_model.spice
 .include {root}/benches/bench_common.inc
+.include {root}/benches/bench_lines.inc
 .param gain={gain} mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
 
 XDUT vdda 0 vddd inp inn ref out atest_in atest

@@ -5,6 +5,7 @@
 * those of the gain and nonlinearity benches.
 .include DUT
 .include $ROOT/benches/bench_common.inc
+.include $ROOT/benches/bench_lines.inc
 .param gain=32 mode=0 tbus=0 vcm=0 vdiff=0 vatest=0
 
 XDUT vdda 0 vddd inp inn ref out atest_in atest
