@@ -45,6 +45,14 @@ crossings: rtl gds
 	$(PYTHON) scripts/crossings.py
 
 # --------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# --------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	flow/run_flow.sh
+
+# --------------------------------------------------------------------------
 # What CI runs
 # --------------------------------------------------------------------------
 test: rtl gds generated smoke unit kit-rules signoff
