@@ -45,12 +45,15 @@ crossings: rtl gds
 	$(PYTHON) scripts/crossings.py
 
 # --------------------------------------------------------------------------
-# Controller through the stock OpenROAD flow
+# Controller through the stock OpenROAD flow, and the gate-level system run
 # --------------------------------------------------------------------------
-.PHONY: flow
+.PHONY: flow system-gates
 
 flow:
 	flow/run_flow.sh
+
+system-gates: gds
+	scripts/system_gates.sh
 
 # --------------------------------------------------------------------------
 # What CI runs

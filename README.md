@@ -67,6 +67,11 @@ A test frame is 16 bits, MSB first, while SEN is high: the key 0xA5, then the
 test word. A wrong key, a frame of other than 16 bits or RST_N low returns
 normal mode.
 
+The port is timed for an SCK of up to 10 MHz (100 ns period). SDI is sampled
+on SCK's rise and may change on its fall. SEN must rise at least half an SCK
+period before a frame's first SCK rise and fall at least half a period after
+its last (flow/constraint.sdc).
+
 | Word bit | Name | Effect |
 |---|---|---|
 | 0 | SHORT | both ladder inputs on ATEST_IN |
@@ -148,10 +153,13 @@ The commands below build and check the design:
 | `make run` | builds the controller and the core and simulates every bench of the whole circuit at tt, printing its figures |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the five crossings, outside CI |
+| `make flow` | takes the controller through the stock OpenROAD flow (ORFS) and prints its routed slack at the slow and fast corners and its routing violations |
+| `make system-gates` | runs the system bench at tt with the routed controller's gate netlist in place of the RTL (doc/system_gates.md), outside CI |
 | `make test` | what CI runs: the controller's Icarus smoke test, the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
 
 The project needs these tools on the path: ngspice with OSDI and d_cosim,
-Icarus Verilog (iverilog, vvp), yosys, KLayout with its Python module and the
+Icarus Verilog (iverilog, vvp), yosys, the OpenROAD flow scripts (ORFS,
+found through $FLOW_HOME) with OpenROAD, KLayout with its Python module and the
 PDK's PCells (used through $PYTHON_EXE where it is set), Magic and netgen for
 signoff's drawn checks, Python 3 with numpy and pytest, and `signoff`, the
 sign-off command installed on the machine. `signoff` judges every row of the
@@ -170,8 +178,8 @@ cores.
 ## 5 Open items
 
 signoff/pending lists every row not met and every part not built yet: the
-Verilog-A model and its bench, the controller's full bench, reset test and
-OpenROAD flow, the test program, the two planted faults still to come (one
+Verilog-A model and its bench, the controller's full bench and reset test,
+the test program, the two planted faults still to come (one
 that moves a figure of the model, one in the logic) and the datasheet. It
 also holds the offset and CMRR rows for the one mismatch sample that is void
 (section 3). The CMRR stretch row is missed and gates nothing.
