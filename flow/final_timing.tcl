@@ -1,8 +1,6 @@
 # ==========================================================================
 # final_timing.tcl : routed controller's slack at one Liberty corner
 # ==========================================================================
-# Run by run_flow.sh once for each corner, with LS_CORNER, LS_LIB,
-# LS_RC_SCALE, LS_RESULTS, LS_SDC, LS_RCX_RULES and LS_OUT set.
 
 set corner $::env(LS_CORNER)
 set scale  $::env(LS_RC_SCALE)

@@ -41,8 +41,10 @@ echo "ORFS flow finished in $(( $(date +%s) - start )) s"
 # --------------------------------------------------------------------------
 # Timing of the routed design, one corner a session
 # --------------------------------------------------------------------------
-# Wires are extracted afresh from 6_final.odb with the flow's rules, scaled
-# by 1.1 for the slow corner and 0.9 for the fast one.
+# The slack is timed by OpenSTA on 6_final.odb in one session for each
+# corner, with only that corner's Liberty loaded, rather than read from the
+# flow's final report. Wires are extracted afresh with the flow's rules and
+# scaled by 1.1 for the slow corner and 0.9 for the fast one.
 for corner in slow fast; do
     case $corner in
         slow) liberty=sg13g2_stdcell_slow_1p08V_125C.lib scale=1.1 ;;
