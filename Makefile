@@ -66,6 +66,17 @@ crossings: rtl gds
 	$(PYTHON) scripts/crossings.py
 
 # --------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow, and the gate-level system run
+# --------------------------------------------------------------------------
+.PHONY: flow system-gates
+
+flow:
+	flow/run_flow.sh
+
+system-gates: gds
+	scripts/system_gates.sh
+
+# --------------------------------------------------------------------------
 # What CI runs
 # --------------------------------------------------------------------------
 test: rtl gds model generated unit kit-rules signoff

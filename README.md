@@ -68,6 +68,11 @@ test word. A wrong key, a frame of other than 16 bits or RST_N low returns
 normal mode. SCK edges while SEN is low are ignored, and the outputs show
 normal mode for as long as RST_N is low.
 
+The port is timed for an SCK of up to 10 MHz (100 ns period). SDI is sampled
+on SCK's rise and may change on its fall. SEN must rise at least half an SCK
+period before a frame's first SCK rise and fall at least half a period after
+its last (flow/constraint.sdc).
+
 | Word bit | Name | Effect |
 |---|---|---|
 | 0 | SHORT | both ladder inputs on ATEST_IN |
@@ -150,6 +155,8 @@ The commands below build and check the design:
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the five crossings, outside CI |
 | `python3 -m testprog READINGS --gain 32` | the production test program: offset, gain and gain error of a part from its SHORT and FORCE readings (doc/testprog.md) |
+| `make flow` | takes the controller through the stock OpenROAD flow (ORFS) and prints its routed slack at the slow and fast corners and its routing violations |
+| `make system-gates` | runs the system bench at tt with the routed controller's gate netlist in place of the RTL (doc/system_gates.md), outside CI |
 | `make test` | what CI runs: the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
 
 The controller's RTL is checked by the command bench `logic` of
@@ -160,7 +167,8 @@ unknown under and after reset. `signoff sim signoff/ledgersense.toml logic
 --corner tt` runs both in about a second.
 
 The project needs these tools on the path: ngspice with OSDI and d_cosim,
-Icarus Verilog (iverilog, vvp), yosys, KLayout with its Python module and the
+Icarus Verilog (iverilog, vvp), yosys, the OpenROAD flow scripts (ORFS,
+found through $FLOW_HOME) with OpenROAD, KLayout with its Python module and the
 PDK's PCells (used through $PYTHON_EXE where it is set), Magic and netgen for
 signoff's drawn checks, Python 3 with numpy and pytest, and `signoff`, the
 sign-off command installed on the machine. `signoff` judges every row of the
@@ -179,11 +187,9 @@ cores.
 ## 5 Open items
 
 signoff/pending lists every row not met and every part not built yet: the
-Verilog-A model's long records, the controller's OpenROAD flow and the
 datasheet. It also holds the offset and CMRR rows for the one mismatch
-sample that is void (section 3), and the test program's two rows for two
-void mismatch samples at ff_hot (doc/testprog.md). The CMRR stretch row is
-missed and gates nothing.
+sample that is void (section 3). The CMRR stretch row is missed and gates
+nothing.
 
 Three faults are planted and caught: a tap clamp of the layout wired one tap
 off (tests/faults/layout_tap8_clamp_one_tap_off.patch, refused by LVS in
