@@ -182,3 +182,18 @@ RST_N now also masks the test word ahead of the decode, so every output is
 defined while RST_N is low. In RTL simulation the registers themselves still
 clear only on a fall of RST_N (one from unknown counts), which the d_cosim
 wrapper of F7 gives them.
+
+## F13 Fresh test-mode points fail under mismatch at ff_hot
+
+The test program's bench first solved each test-mode reading (SHORT, and
+FORCE at 0 and 18.75 mV) as a fresh operating point. In 2 of 5 mismatch
+samples at ff_hot, gmin and source stepping failed (the second FORCE point
+in sample 1, the SHORT point in sample 4), and the runs were void through
+ngspice's transient fallback. A DC sweep of ATEST_IN failed at its first
+point in the same way. The bench now reaches its test-mode points as a tester
+does: a transient starts from the normal-mode point, which converges, and
+switches the controller lines to SHORT and then FORCE, so each reading is
+the settled state that the part reaches from normal mode. All 15 samples
+then give a value (doc/testprog.md). The controller lines moved from
+bench_common.inc into bench_lines.inc, so that a deck can drive them with
+its own sequence.

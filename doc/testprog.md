@@ -82,6 +82,32 @@ the normal-mode offset and gain the way the offset and gain benches take
 them (V_cm 0 V, OUT against the REF source at zero input, and two points at
 -20 and +20 mV) and the test program's three readings. ATEST_IN is driven
 through 100 Ω and REF from 1.2 V through 1 kΩ, and the controller's lines
+come from ideal sources with 10 ns edges. The normal-mode figures are DC
+operating points. The readings follow as on a tester: a transient starts
+from the normal-mode point, switches to SHORT at 2 µs and to FORCE at
+102 µs, steps ATEST_IN from 0 V to 18.75 mV at 202 µs, and each reading is
+the mean of the last 5 µs of its 100 µs window. A run in which ngspice fell
+back to its transient operating point is void. The bench's post
+(`python3 -m testprog bench`) prints the figures below.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| offset_uv | input-referred offset | µV |
+| gain | gain from the two FORCE readings | V/V |
+| gain_err_pct | signed gain error against the selected gain | % |
+
+The same figures come from `testprog.evaluate(readings, nominal_gain)` as a
+dict. `gain_from_force(atest_in_1, out_1, atest_in_2, out_2)` and
+`offset_from_short(out_short, ref_source, gain)` compute each step alone.
+Every error is raised as `testprog.ProgramError`.
+
+## 4 Results
+
+benches/testprog.sp runs the whole circuit at gain 32 and takes, in one run,
+the normal-mode offset and gain the way the offset and gain benches take
+them (V_cm 0 V, OUT against the REF source at zero input, and two points at
+-20 and +20 mV) and the test program's three readings. ATEST_IN is driven
+through 100 Ω and REF from 1.2 V through 1 kΩ, and the controller's lines
 come from ideal sources. Every reading is a fresh operating point, and a run
 in which ngspice fell back to its transient operating point is void. The
 bench's post (`python3 -m testprog bench`) prints the figures below.
@@ -105,17 +131,17 @@ for the nominal runs and `--samples 5` for the mismatch runs.
 
 | Corner | Offset (µV) | Normal-mode offset (µV) | offset_diff_uv | Gain | Normal-mode gain | gain_diff_pct | gain_source_diff_pct |
 |---|---|---|---|---|---|---|---|
-| tt | -147.10 | -144.13 | 2.97 | 31.987 | 32.004 | 0.0525 | 0.0857 |
-| ss_cold | -130.84 | -126.00 | 4.84 | 31.994 | 32.006 | 0.0362 | 0.0667 |
-| ff_hot | -193.14 | -190.29 | 2.85 | 31.976 | 31.992 | 0.0510 | 0.0916 |
+| tt | -147.09 | -144.13 | 2.96 | 31.987 | 32.004 | 0.0524 | 0.0857 |
+| ss_cold | -130.84 | -126.00 | 4.83 | 31.994 | 32.006 | 0.0363 | 0.0668 |
+| ff_hot | -193.14 | -190.29 | 2.86 | 31.976 | 31.992 | 0.0511 | 0.0917 |
 
 The mismatch runs are summarized in the next table.
 
 | Corner | Runs with a value | offset_diff_uv | gain_diff_pct | gain_source_diff_pct |
 |---|---|---|---|---|
-| tt | 5 of 5 | 2.40 to 8.98 | 0.0518 to 0.0532 | 0.0850 to 0.0864 |
-| ss_cold | 5 of 5 | 0.20 to 9.92 | 0.0341 to 0.0423 | 0.0646 to 0.0728 |
-| ff_hot | 3 of 5 | 3.37 to 10.0 | 0.0503 to 0.0508 | 0.0904 to 0.0912 |
+| tt | 5 of 5 | 2.41 to 8.97 | 0.0517 to 0.0531 | 0.0849 to 0.0864 |
+| ss_cold | 5 of 5 | 0.20 to 9.93 | 0.0340 to 0.0422 | 0.0646 to 0.0727 |
+| ff_hot | 5 of 5 | 2.01 to 9.89 | 0.0504 to 0.0516 | 0.0905 to 0.0923 |
 
 The test program reads the gain 0.03 to 0.05% below the normal-mode gain.
 The St T-switch (two halves, up to 130 Ω) stands in series with ladder P in
@@ -124,10 +150,6 @@ over R_T. The FORCE points span the upper half of the transfer curve, while
 the normal-mode points span both halves. Taken at the source, ATEST_IN would
 add the 0.033% of section 1 and leave 0.008% of margin at ff_hot.
 
-At ff_hot, samples 1 and 4 give no value. In sample 1 the second FORCE point
-and in sample 4 the SHORT point reached their operating point only through
-ngspice's transient fallback, which voids the run, so both rows stand in
-signoff/pending. The same kind of failure of a fresh point in one mismatch
-sample is recorded for the offset and CMRR benches (doc/failures.md, F8). A
-DC sweep of ATEST_IN, started at 0 or at -18.75 mV, failed the same way in
-tt sample 4, where the separate operating points now used converge.
+An earlier form of the bench solved each test-mode reading as a fresh
+operating point. At ff_hot that failed gmin and source stepping in samples 1
+and 4, and the transient fallback voided both runs (doc/failures.md, F13).
