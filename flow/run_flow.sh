@@ -39,9 +39,9 @@ fi
 echo "ORFS flow finished in $(( $(date +%s) - start )) s"
 
 # --------------------------------------------------------------------------
-# Timing of the routed design, one corner a session
+# Timing of the routed design, one corner a run
 # --------------------------------------------------------------------------
-# The slack is timed by OpenSTA on 6_final.odb in one session for each
+# The slack is timed by OpenSTA on 6_final.odb in one run for each
 # corner, with only that corner's Liberty loaded, rather than read from the
 # flow's final report. Wires are extracted afresh with the flow's rules and
 # scaled by 1.1 for the slow corner and 0.9 for the fast one.

@@ -189,27 +189,38 @@ def log_interpolate(frequency, level, target):
     raise FitError(f"the response never falls through {target}")
 
 
-def fit_open_loop(frequency, magnitude, phase_deg):
-    """Unity-gain frequency and an equivalent second pole from the phase there.
+MID_BAND_HZ = 1e5
+CROSSOVER_GAIN = 5.0
 
-    The model's open loop is gbw / s times one pole at fp2, so the phase at
-    its unity crossing fu is -90 - atan(fu / fp2).
+
+def fit_open_loop(frequency, magnitude, phase_deg):
+    """Gain-bandwidth in mid-band and an equivalent second pole.
+
+    The model's open loop is gbw / s times one pole at fp2. gbw is read as
+    |A| f at MID_BAND_HZ, where the closed loop at gain 32 crosses over, and
+    fp2 from the excess phase where |A| falls to CROSSOVER_GAIN, the noise
+    gain at gain 4, whose phase margin the second pole sets.
     """
-    log_magnitude = np.log10(magnitude)
-    unity, index = log_interpolate(frequency, log_magnitude, 0.0)
+    frequency = np.asarray(frequency, dtype=float)
+    log_magnitude = np.log10(np.asarray(magnitude, dtype=float))
+    crossing, index = log_interpolate(frequency, log_magnitude,
+                                      math.log10(CROSSOVER_GAIN))
     phase = np.unwrap(np.radians(phase_deg))
-    share = ((math.log(unity) - math.log(frequency[index - 1]))
+    share = ((math.log(crossing) - math.log(frequency[index - 1]))
              / (math.log(frequency[index]) - math.log(frequency[index - 1])))
-    at_unity = math.degrees(phase[index - 1]
-                            + share * (phase[index] - phase[index - 1]))
-    excess = -at_unity - 90.0
+    at_crossing = math.degrees(phase[index - 1]
+                               + share * (phase[index] - phase[index - 1]))
+    excess = -at_crossing - 90.0
     while excess > 180.0:
         excess -= 360.0
     if not 0.0 < excess < 90.0:
-        raise FitError(f"open-loop phase {at_unity:.1f} deg at unity is not "
-                       "that of a two-pole amplifier")
-    fp2 = unity / math.tan(math.radians(excess))
-    gbw = unity * math.sqrt(1.0 + (unity / fp2) ** 2)
+        raise FitError(f"open-loop phase {at_crossing:.1f} deg at |A| = "
+                       f"{CROSSOVER_GAIN:g} is not that of a two-pole amplifier")
+    fp2 = crossing / math.tan(math.radians(excess))
+    if not frequency[0] < MID_BAND_HZ < crossing:
+        raise FitError("the open-loop run does not span its mid-band")
+    mid = 10 ** np.interp(math.log(MID_BAND_HZ), np.log(frequency), log_magnitude)
+    gbw = mid * MID_BAND_HZ * math.sqrt(1.0 + (MID_BAND_HZ / fp2) ** 2)
     return {"gbw": gbw, "fp2": fp2}, 90.0 - excess
 
 
@@ -331,7 +342,7 @@ def write_card(path, card):
 # Model against transistors
 # --------------------------------------------------------------------------
 def transfer(folder, view, includes, header):
-    """Gain at V_cm 0 V and the nonlinearity of one view at gain 32."""
+    """Gain at V_cm 0 V, nonlinearity and bandwidth of one view at gain 32."""
     where = folder / view
     where.mkdir(exist_ok=True)
     (where / ".spiceinit").write_text((folder / ".spiceinit").read_text())
@@ -343,15 +354,16 @@ def transfer(folder, view, includes, header):
     if 0.0 not in gains:
         raise FitError(f"{view}: no gain point at V_cm 0 V")
     nonlin = measure.bench_nonlin(where, 0.0)["nonlin_pct"]
-    return gains[0.0], nonlin
+    bandwidth = measure.bench_bandwidth(where, 0.0)["f3db_khz"]
+    return gains[0.0], nonlin, bandwidth
 
 
 def compare(folder, header, netlist):
     card = folder / "model_card.spice"
-    gain_t, nonlin_t = transfer(folder, "transistors",
+    gain_t, nonlin_t, bandwidth_t = transfer(folder, "transistors",
                                 [netlist, ROOT / "cells" / "ledgersense.spice"],
                                 header)
-    gain_m, nonlin_m = transfer(folder, "model",
+    gain_m, nonlin_m, bandwidth_m = transfer(folder, "model",
                                 [ROOT / "model" / "ledgersense_model.spice",
                                  card], header)
     return {"gain_diff_pct": abs(gain_m / gain_t - 1.0) * 100.0,
@@ -359,7 +371,10 @@ def compare(folder, header, netlist):
             "gain_model": gain_m,
             "nonlin_transistors_pct": nonlin_t,
             "nonlin_model_pct": nonlin_m,
-            "nonlin_diff_pct": abs(nonlin_m - nonlin_t)}
+            "nonlin_diff_pct": abs(nonlin_m - nonlin_t),
+            "bw_transistors_khz": bandwidth_t,
+            "bw_model_khz": bandwidth_m,
+            "bw_diff_pct": abs(bandwidth_m / bandwidth_t - 1.0) * 100.0}
 
 
 # --------------------------------------------------------------------------

@@ -70,7 +70,7 @@ module ledgersense_va(VDDA, VSSA, VDDD, INP, INN, REF, OUT, ATEST_IN, ATEST,
     parameter real v_slope  = 0.03    from (0:inf);
 
     // ------------------------------------------------------------------------
-    // Helpers
+    // Functions
     // ------------------------------------------------------------------------
 
     analog function real level;

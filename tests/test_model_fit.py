@@ -110,16 +110,27 @@ def two_pole(gbw, fp2, a0=1e6):
 def test_open_loop():
     frequency, magnitude, phase = two_pole(4e6, 12e6)
     card, margin = fit.fit_open_loop(frequency, magnitude, phase)
-    assert card["gbw"] == pytest.approx(4e6, rel=0.02)
-    assert card["fp2"] == pytest.approx(12e6, rel=0.03)
-    assert margin == pytest.approx(90 - math.degrees(math.atan(
-        3.7e6 / 12e6)), abs=2.0)
+    assert card["gbw"] == pytest.approx(4e6, rel=0.01)
+    assert card["fp2"] == pytest.approx(12e6, rel=0.01)
+    # margin at the gain-4 crossover, near 0.8 MHz
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.79e6 / 12e6)),
+                                   abs=1.0)
 
 
-def test_open_loop_without_unity_crossing_fails():
+def test_open_loop_without_crossover_fails():
     frequency, magnitude, phase = two_pole(4e6, 12e6)
     with pytest.raises(fit.FitError):
         fit.fit_open_loop(frequency, magnitude * 1e-9, phase)
+
+
+def test_open_loop_with_a_third_pole():
+    # a pole at 30 MHz adds phase near crossover that fp2 takes up
+    frequency, magnitude, phase = two_pole(4e6, 12e6)
+    third = 1.0 / (1.0 + 1j * frequency / 30e6)
+    card, _ = fit.fit_open_loop(frequency, magnitude * np.abs(third),
+                                phase + np.degrees(np.angle(third)))
+    assert card["gbw"] == pytest.approx(4e6, rel=0.01)
+    assert 8e6 < card["fp2"] < 12e6
 
 
 def test_noise():

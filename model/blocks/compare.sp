@@ -2,7 +2,7 @@
 * compare.sp : gain-32 transfer of the whole circuit, either view
 * ==========================================================================
 * The first line below is replaced by the view's includes. The sweeps are
-* those of the gain and nonlinearity benches.
+* those of the gain, nonlinearity and bandwidth benches.
 .include DUT
 .include $ROOT/benches/bench_common.inc
 .include $ROOT/benches/bench_lines.inc
@@ -37,4 +37,10 @@ foreach tag up down
   let inns = v(inns)
   wrdata nonlin_{$tag}.txt out refs inps inns
 end
+
+alter VINP acmag = 1
+ac dec 20 100 1e8
+let out_re = real(v(out))
+let out_im = imag(v(out))
+wrdata bandwidth_ac.txt out_re out_im
 .endc
