@@ -20,7 +20,7 @@ The model and the circuit around it are listed below.
 
 | Item | Value |
 |---|---|
-| Netlist | build/flow/results/ihp-sg13g2/ls_ctrl/base/6_final.v from `make flow`, 124 cells with 35 sg13g2_dfrbpq_1, no power pins, sha1 bd9983cb49b0 |
+| Netlist | build/flow/results/ihp-sg13g2/ls_ctrl/base/6_final.v from `make flow`, 127 cell instances with 35 sg13g2_dfrbpq_1, no power pins, sha1 df112438540f |
 | Cell models | sg13g2_stdcell.v and sg13g2_udp.v under $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog |
 | Top module | sim/ls_ctrl_gates.v, which puts the netlist's ports back in the RTL's order and carries the timescale (1 ns / 1 ps) |
 | Compiler | Icarus Verilog 13.0, `iverilog -g2012 -s ls_ctrl_gates` |
@@ -42,11 +42,9 @@ model in the project's root on the same revision.
 | Failed checks of the 18 scheduled | 0 | 0 | 0 |
 | Worst gain error of the four gains | 0.0851% | 0.0851% | ≤ 1.0% |
 | Worst switch Vgs or Vgd | 3.209 V | 3.209 V | ≤ 3.6 V |
-| Wall time | 76 s | 72 s | - |
 
 The waveforms that the two runs saved (system_wave.txt, 40 nodes at 15,142
-points) are identical byte for byte. The wall time of the gate-level run
-includes the copy, the compilation and the extraction of the core.
+points) are identical byte for byte.
 
 ## 3 Coverage
 

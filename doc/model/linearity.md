@@ -13,10 +13,10 @@ The model of each corner (fitted by the model bench, `make model-cards`) is swep
 | ss_cold | 4 | 0.00014 | +0.0797 |
 | ss_cold | 8 | 0.00014 | +0.0428 |
 | ss_cold | 16 | 0.00016 | +0.0254 |
-| ss_cold | 32 | 0.00021 | +0.0180 |
+| ss_cold | 32 | 0.00021 | +0.0181 |
 | ff_hot | 4 | 0.00168 | +0.0906 |
 | ff_hot | 8 | 0.00211 | +0.0406 |
 | ff_hot | 16 | 0.00286 | +0.0081 |
-| ff_hot | 32 | 0.00434 | -0.0244 |
+| ff_hot | 32 | 0.00434 | -0.0243 |
 
 The worst nonlinearity is 0.00434% of full scale at ff_hot, gain 32, against the 0.02% that the nonlinearity row holds at gain 32 over ± 0.95 of full scale on the transistors.

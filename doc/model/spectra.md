@@ -15,4 +15,4 @@ A transient of 65536 points at 262.144 kS/s runs the tt model at gain 32 with a 
 
 | THD, harmonics 2 to 5 (dB) | SFDR (dB) | SNR (dB) |
 |---|---|---|
-| -98.1 | 96.3 | 62.5 |
+| -98.1 | 96.1 | 62.0 |
