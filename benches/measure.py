@@ -33,25 +33,36 @@ class MeasureError(Exception):
 # --------------------------------------------------------------------------
 # Readers
 # --------------------------------------------------------------------------
-def read_values(path):
-    """Read the "name = value" lines that ngspice's print wrote."""
+def read_pairs(path):
+    """(line number, name, text) of each "name = value" line of a file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    values = {}
+    pairs = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         match = VALUE_LINE.match(line)
         if not match:
             raise MeasureError(f"{path}:{number}: unparsed line {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number {line!r}")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: not finite {line!r}")
-        values[match.group(1).lower()] = value
+        pairs.append((number, match.group(1), match.group(2)))
+    return pairs
+
+
+def number_of(path, number, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a number {text!r}")
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: not finite {text!r}")
+    return value
+
+
+def read_values(path):
+    """Read the "name = value" lines that ngspice's print wrote."""
+    values = {name.lower(): number_of(path, number, text)
+              for number, name, text in read_pairs(path)}
     if not values:
         raise MeasureError(f"{path}: empty")
     return values
@@ -624,6 +635,11 @@ BENCHES = {
 }
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def corner_temp():
     text = os.environ.get("SIGNOFF_TEMP")
     if text is None:
@@ -649,8 +665,7 @@ def main(argv):
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -17,9 +17,11 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
 CORNERS = ("slow", "fast")
 NO_PATH_NS = 1e6
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 VIOLATION_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
@@ -37,14 +39,10 @@ def read_corner(folder, corner):
     path = pathlib.Path(folder) / f"{corner}.rpt"
     if not path.is_file():
         raise FigureError(f"{path}: missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = VALUE_LINE.match(line)
-        if not match:
-            raise FigureError(f"{path}:{number}: unparsed line {line!r}")
-        values[match.group(1)] = match.group(2)
+    try:
+        values = {name: text for _, name, text in measure.read_pairs(path)}
+    except measure.MeasureError as error:
+        raise FigureError(str(error))
 
     if values.get("corner") != corner:
         raise FigureError(f"{path}: corner is {values.get('corner')!r}, not {corner!r}")

@@ -71,11 +71,17 @@ def run_deck(folder, name, body, header=None, netlist=None, params=None):
     lines.append(".end")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log = folder / f"{name}.log"
+    return ngspice(folder, deck)
+
+
+def ngspice(folder, deck, timeout=1800):
+    """Run ngspice on deck in folder; an error or a fallback point fails."""
+    log = folder / f"{pathlib.Path(deck).stem}.log"
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT,
-                                timeout=1800).returncode
+        status = subprocess.run(["ngspice", "-b", pathlib.Path(deck).name],
+                                cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT,
+                                timeout=timeout).returncode
     text = log.read_text(errors="replace")
     if status != 0 or FAILED_NOTE in text or "\nError" in text:
         raise FitError(f"{log}: ngspice failed")
@@ -134,28 +140,17 @@ def fit_ladders(table):
 
 def read_records(path, first):
     """Sequential "name = value" lines, a new record at each name first."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: missing")
     records = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = measure.VALUE_LINE.match(line)
-        if not match:
-            raise FitError(f"{path}:{number}: unparsed line {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number {line!r}")
-        if not math.isfinite(value):
-            raise FitError(f"{path}:{number}: not finite {line!r}")
-        name = match.group(1).lower()
-        if name == first:
-            records.append({})
-        elif not records:
-            raise FitError(f"{path}:{number}: {name} before {first}")
-        records[-1][name] = value
+    try:
+        for number, name, text in measure.read_pairs(path):
+            name = name.lower()
+            if name == first:
+                records.append({})
+            elif not records:
+                raise FitError(f"{path}:{number}: {name} before {first}")
+            records[-1][name] = measure.number_of(path, number, text)
+    except measure.MeasureError as error:
+        raise FitError(str(error))
     if not records:
         raise FitError(f"{path}: empty")
     return records
@@ -411,8 +406,7 @@ def main(argv):
             subprocess.TimeoutExpired) as error:
         print(f"fit.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

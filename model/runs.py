@@ -73,16 +73,7 @@ def run_model(folder, name, corner, gain, control, card=None, bench=None):
                     + text
                     + ".control\nset wr_vecnames\nset wr_singlescale\n"
                     + "set numdgt = 12\n" + control + "\n.endc\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT,
-                                timeout=3600).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or fit.FAILED_NOTE in text or "\nError" in text:
-        raise RunError(f"{log}: ngspice failed")
-    if measure.FALLBACK_NOTE in text:
-        raise RunError(f"{log}: an operating point fell back to a transient")
+    fit.ngspice(folder, deck, timeout=3600)
 
 
 def card_values(path):

@@ -7,6 +7,7 @@ import sys
 
 from . import GAINS, ProgramError, evaluate, read_readings
 from .bench import figures
+from .program import measure
 
 USAGE = """\
 python3 -m testprog READINGS [READINGS ...] [--gain G]
@@ -49,8 +50,7 @@ def main(argv):
         print(f"testprog: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(results)
     return 0
 
 

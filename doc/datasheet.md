@@ -1,0 +1,261 @@
+# ledgersense: programmable-gain current-sense amplifier
+
+ledgersense reads the low-side shunt of a battery fuel gauge at gains of 4,
+8, 16 and 32, with an untrimmed input offset sigma below 1 mV and a
+production test mode. It is built on IHP SG13G2 with sg13_hv devices, runs
+from VDDA = 3.0 to 3.6 V with its logic on VDDD = 1.2 V ± 10%, and works
+from -40 to 125 C.
+
+## 1 Description
+
+A difference amplifier on two matched rppd ladders sits around a two-stage
+Miller OTA. The gain is chosen by Kelvin taps: each tap switch feeds only an
+OTA gate, so it carries no signal current and its resistance sets no gain.
+The OTA's PMOS input pair folds into NMOS cascodes, so its inputs work below
+ground, and a common-source second stage with a cap_cmim Miller capacitor
+drives the output. A constant-gm beta multiplier on rppd biases both stages.
+A keyed serial port puts the amplifier into a test mode that ties the ladder
+inputs to ATEST_IN and drives the output onto the ATEST bus.
+
+The output is
+
+    Vout = V(REF) + G (V(INP) - V(INN) + Vos)
+
+The block diagram below shows the signal path.
+
+```
+ INP ──[Sn_p]──┬── ladder P (33 units, 299.7 kΩ at tt) ─────── REF
+ ATEST_IN ─[St_p]┘   taps T4 T8 T16 T32 ──[T-switch]──► OTA (+)
+ INN ──[Sn_n]──┬── ladder N (33 units) ──────────────────────── OUT
+ ATEST_IN ─[St_n]┘   taps T4 T8 T16 T32 ──[T-switch]──► OTA (-)
+
+ OTA: PMOS pair ─► NMOS folded cascode ─► PMOS cascode mirror ─► v1
+      ─► NMOS common source, cap_cmim Miller capacitor ─► OUT
+ OUT ──[transmission gate]──► ATEST
+ ls_bias: rppd beta multiplier with start-up ─► bias lines
+ GAIN1 GAIN0 SCK SDI SEN RST_N ─► ls_ctrl (VDDD) ─► ls_lshift (VSW) ─► switch gates
+```
+
+The blocks are listed in the next table.
+
+| Block | Contents | View |
+|---|---|---|
+| ls_core | input pair, folding cascodes and mirror, both ladders with dummies, 8 Kelvin tap switches, lead capacitors | drawn, extracted |
+| ls_ota2 | second stage, Miller capacitor with nulling resistor | schematic |
+| ls_bias | constant-gm beta multiplier, start-up, cascode bias lines | schematic |
+| ls_tmux | input switches Sn, test switches St (T-switches), ATEST gate, break-before-make interlock | schematic |
+| ls_lshift | switch rail VSW and 9 level shifters from VDDD | schematic |
+| ls_ctrl | serial port, key, test word, gain decode (SystemVerilog) | RTL, routed with sg13g2_stdcell |
+
+## 2 Pins
+
+The pins are listed below.
+
+| Pin | Domain | Function |
+|---|---|---|
+| VDDA | analog | supply, 3.0 to 3.6 V |
+| VSSA | analog | ground, substrate and shunt return |
+| VDDD | logic | 1.2 V ± 10% |
+| INP, INN | analog | shunt terminals, common mode -0.2 to 0.5 V |
+| REF | analog | output reference (1.2 V from 1 kΩ in the characterization) |
+| OUT | analog | output, into 5 pF ‖ 100 kΩ |
+| ATEST_IN | analog | test input, 0 to 0.5 V |
+| ATEST | analog | test bus output, into 10 pF ‖ 1 MΩ |
+| GAIN1, GAIN0 | logic | gain code 00, 01, 10, 11 for gains 4, 8, 16, 32 |
+| SCK, SDI, SEN | logic | serial test port |
+| RST_N | logic | reset of the test port, active low |
+
+## 3 Modes and the serial frame
+
+In normal mode the GAIN pins select the gain, Sn connects INP and INN to the
+ladders and the test bus is off. A test frame sets one of the test modes
+below until the next frame, a reset or a refused frame.
+
+| Mode | Ladder P from | Ladder N from | Use |
+|---|---|---|---|
+| normal | INP | INN | measurement |
+| SHORT | ATEST_IN | ATEST_IN | offset reading |
+| FORCE | ATEST_IN | INN | gain reading |
+
+A frame is 16 bits, MSB first, sampled on SCK's rise while SEN is high: the
+key 0xA5, then the test word of the next table. The word takes effect at
+SEN's fall. A wrong key, a frame of other than 16 bits, reserved bits set or
+RST_N low return normal mode. SCK edges while SEN is low are ignored, and
+the outputs show normal mode for as long as RST_N is low.
+
+| Word bit | Name | Effect |
+|---|---|---|
+| 0 | SHORT | both ladder inputs on ATEST_IN |
+| 1 | FORCE | ladder P on ATEST_IN, ladder N on INN (ignored with SHORT) |
+| 2 | TBUS | OUT driven onto ATEST |
+| 3 | GOVR | gain from bits 5:4 instead of the GAIN pins |
+| 5:4 | GSEL | gain code under GOVR |
+| 7:6 | reserved | must be 0, else the word is refused |
+
+The port's timing is given below (flow/constraint.sdc). An interlock in
+ls_tmux lets an Sn or St gate rise only once its partner's gate has fallen
+below 0.3 V, so no mode change connects INP or INN to ATEST_IN.
+
+| Parameter | Value |
+|---|---|
+| SCK frequency | up to 10 MHz |
+| SDI valid | from SCK's fall to the next rise (changes at most 20 ns after the fall) |
+| SEN rise to first SCK rise | at least half an SCK period |
+| Last SCK rise to SEN fall | at least half an SCK period |
+| RST_N low to normal mode | combinational through the decode, no clock needed |
+
+## 4 Electrical characteristics
+
+TABLE
+
+## 5 Typical curves
+
+CURVES
+
+## 6 Layout
+
+LAYOUT
+
+## 7 Verilog-A model
+
+The Verilog-A model (model/ledgersense.va, compiled by OpenVAF with `make
+model` to build/ledgersense.osdi) carries the long records that the
+transistors can't. It is continuous-time only and has the product's pins, so
+model/ledgersense_model.spice places it as a subcircuit named `ledgersense`
+in place of cells/ledgersense.spice. Its equations follow the circuit:
+
+- each ladder is two resistors about its Kelvin tap, r_lad k and
+  r_lad (1 - k), with thermal noise, where k is the selected tap's fraction
+  from the input end and drifts by k_vc per volt across the ladder;
+- Sn is r_sn0 (1 + r_sn1 v + r_sn2 v²) at its terminal voltage v, St and the
+  test-bus gate are r_st and r_tg, each weighted by its control pin;
+- the lead capacitors c_lead sit across each feedback section;
+- the OTA needs an input -vos + e2 u² + e3 u³ + cm_gain (V_icm - vicm0) to hold
+  its output u away from v_mid, an integrator of unity-gain frequency gbw
+  with DC gain a0, one more pole at fp2, and an output limited to vol and voh;
+- its input noise has a white density en_white and a flicker corner
+  f_corner;
+- VDDA draws idd.
+
+Every parameter is fitted at each corner by the model bench (model/fit.py,
+`signoff sim signoff/ledgersense.toml model --corner CORNER`, and `make
+model-cards` for all three) from runs of the blocks alone through the
+corner's models and the extracted core: both ladders with every tap read at
+its node, the switches at -0.2 to 0.5 V, the bias and level shifters, and the
+OTA with a DC-only servo on its input (its input error against the output
+level, its common mode, its open loop into the bench load and its `.noise`
+with the ladders' thermal share removed). gbw is |A| f at 100 kHz and fp2
+comes from the excess phase where |A| falls to 5, the noise gain at gain 4.
+The fitted cards of the three corners are given below (`make model-cards` on
+this revision).
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| r_lad_p, r_lad_n | 299.66 | 326.43 | 275.21 | kΩ |
+| kp32, kn32 | 0.0302903 | 0.0302904 | 0.0302906 | |
+| k_vc | -1.6e-6 | -1.5e-6 | -2.0e-5 | 1/V |
+| r_sn0 | 2.56 | 2.23 | 3.11 | Ω |
+| r_st, r_tg | 86.1, 85.1 | 75.1, 134.5 | 105.0, 81.3 | Ω |
+| a0 | 122.3 | 125.8 | 101.7 | dB |
+| gbw | 5.96 | 5.22 | 7.12 | MHz |
+| fp2 | 3.97 | 4.14 | 3.94 | MHz |
+| vos | -18.8 | -11.1 | -53.2 | µV |
+| e3 | 9.7e-8 | 4.4e-8 | 2.0e-6 | V/V³ |
+| vol, voh | 0.008, 3.229 | 0.005, 2.933 | 0.015, 3.527 | V |
+| en_white | 21.8 | 19.0 | 25.1 | nV/√Hz |
+| f_corner | 8.3 | 8.1 | 8.9 | kHz |
+| idd | 178.1 | 136.7 | 257.8 | µA |
+
+The model bench then runs the whole circuit at gain 32 on transistors and
+on the model with the sweeps of the gain, nonlinearity and bandwidth benches.
+No parameter is taken from these figures, which are compared below (same
+runs).
+
+| Figure at gain 32 | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| Gain, transistors | 32.0040 | 32.0056 | 31.9925 | |
+| Gain, model against transistors | 0.0014% | 0.0009% | 0.0003% | model_gain_g32, ≤ 0.2% |
+| Nonlinearity over ± 0.95 FS, transistors | 0.00038% | 0.00019% | 0.00435% | |
+| Nonlinearity, model | 0.00033% | 0.00018% | 0.00364% | model_nonlin_g32, difference ≤ 0.002% |
+| -3 dB bandwidth, transistors | 161.7 kHz | 140.7 kHz | 192.3 kHz | |
+| -3 dB bandwidth, model against transistors | 0.16% | 0.58% | 0.43% | model_bw_g32, ≤ 5% |
+
+The model's input noise at gain 32 and 10 kHz is 35.1 nV/√Hz at tt (doc/model/spectra.md),
+against 34.5 nV/√Hz from `.noise` on the transistors with the extracted
+core (noise bench, section 4).
+
+To use the model in ngspice, load the compiled library and a card, and
+include the wrapper in place of the transistor top level:
+
+    osdi build/ledgersense.osdi
+    .include build/model/tt/spec/model/tt/model_card.spice
+    .include model/ledgersense_model.spice
+
+The card defines the model `ls_va`. The control pins switch at v_logic
+(VDDD/2) with a 30 mV tanh, so they take the controller's outputs or DC
+levels. The model has no mismatch and no supply dependence within a corner,
+its noise is silent in a transient as every device's is in ngspice, and its
+open loop is fitted for noise gains of 5 to 33, the product's gains. Its
+long records are kept in doc/model: `make linearity` (every gain over the
+full scale, worst 0.0043% of full scale at ff_hot, gain 32), `make spectra`
+(noise densities at every gain, and a 65,536-point transient with a seeded
+input, THD -98 dB at tt) and `make calibration` (the test program against
+the model, section 8).
+
+## 8 Test program
+
+The production test program (testprog/, doc/testprog.md) takes the offset
+from one SHORT reading and the gain from two FORCE readings, all at ATEST
+with the test bus on:
+
+    G   = (V_ATEST,2 - V_ATEST,1) / (V_ATEST_IN,2 - V_ATEST_IN,1)
+    Vos = (V_ATEST,short - V_REF,source) / G
+
+ATEST_IN must be sensed at the pin. Under FORCE only ladder P returns its
+current through ATEST_IN, so a source resistance R_src lowers the slope by
+R_src/R_T. `python3 -m testprog READINGS --gain 32` prints offset_uv, gain and
+gain_err_pct from a file of `name = value` readings (ref_source,
+atest_short, atest_in_1, atest_1, atest_in_2, atest_2), and
+`testprog.evaluate(readings, 32)` returns the same as a dict.
+
+The testprog bench runs the whole circuit (extracted core) at every corner
+with 5 mismatch samples. The part starts in normal mode and is switched to
+SHORT and then FORCE by a transient, as on a tester, with ATEST_IN at 0 and
+18.75 mV. Rows testprog_offset and testprog_gain hold the program's offset
+within 100 µV and its gain within 0.1% of the normal-mode figures taken in
+the same run; section 4 gives the worst figures. The program reads the gain
+0.03 to 0.05% low, because St (75 to 130 Ω) stands in series with ladder P
+in place of Sn (2 to 3 Ω).
+
+`make calibration` runs the same readings on the model of each corner with
+an offset of up to ± 1 mV added and a gain shifted by ± 0.5%
+(doc/model/calibration.md). Over 15 runs the program's offset is within
+13.9 µV and its gain within 0.045% of the model's own normal-mode figures.
+
+## 9 Application notes
+
+**REF source.** Ladder P runs from INP to REF, so REF sinks the ladder's
+current, V(REF)/R_T (4.0 µA at 1.2 V and tt). Through a source resistance
+R_src this shifts the output by -R_src V(REF)/R_T, a systematic offset of
+-4.0 mV at the output with the 1 kΩ source of the characterization (-125 µV
+input-referred at gain 32, -1.0 mV at gain 4). It also makes the two ladders
+unequal: the gain rises by about R_src/(2 G R_T) relative (0.005% at gain 32)
+and a common-mode change reaches the output as R_src/R_T of itself, which
+caps the CMRR at 20 log(G R_T/R_src), 79.6 dB at gain 32 with 1 kΩ. A REF
+source of a few ohms, or a buffer, removes all three. The offset figures of
+section 4 are taken against the REF source and include this term.
+
+**Input filter.** Sn is 2 to 3 Ω, against 9.08 kΩ of the first ladder
+section at gain 32. A resistor in series with INP or INN adds to that
+section on one side only: 10 Ω gives 0.11% of gain error at gain 32 and
+lowers the CMRR, so a filter should use equal resistors in both lines, and
+its capacitor goes across INP and INN.
+
+**Test bus.** With TBUS on, OUT also drives ATEST's 10 pF ‖ 1 MΩ through the
+85 Ω gate. The phase margin stays above 55° (row pm_g4_tbus), and the gate's
+drop into 1 MΩ reads the gain 0.0085% low at ATEST.
+
+**Operating point.** The circuit has one operating point in normal use, and
+ngspice finds it at every corner with no hints. The beta multiplier's
+zero-current state is its only other state, and the start-up circuit leaves
+it within 1.3 µs of VDDA settling (section 4).
