@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise system
 
-.PHONY: all rtl gds model model-cards linearity spectra calibration kit-rules run crossings test unit generated signoff clean
+.PHONY: all rtl gds model model-cards linearity spectra calibration plots kit-rules run crossings test unit generated signoff clean
 
 all: rtl gds model
 
@@ -39,6 +39,9 @@ model-cards: rtl gds model
 
 linearity spectra calibration: model-cards
 	$(PYTHON) model/runs.py $@
+
+plots:
+	$(PYTHON) scripts/plots.py
 
 # --------------------------------------------------------------------------
 # Drawn core and the kit rules measured on it

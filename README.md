@@ -84,42 +84,59 @@ its last (flow/constraint.sdc).
 
 ## 3 Results
 
-The table below gives the worst figure over the three corners (tt 3.3 V 27 C,
-ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C) from `signoff run
-signoff/ledgersense.toml` on this revision, which writes the full table to
-build/signoff/ledgersense/spec/table.md. In that run ls_core is simulated from
-its extracted layout (Magic, capacitance only) and the other blocks from
-their schematics with the kit's junction areas and estimated wire loads, so
-every figure of a bench that holds the core is marked extracted core. The
-start-up bench holds ls_bias alone, so its two figures are schematic. The Verilog-A model does not
-exist yet. The run ends in SIGNOFF OPEN. `signoff run signoff/ls_core.toml`
-passes DRC, LVS and the extraction of the core and its phase-margin row, and
-ends in SIGNOFF PASS.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical
+characteristics, the typical curves, the layout, the Verilog-A model, the
+test program and the application notes. The table below gives the worst
+figure over the three corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot
+3.6 V 125 C) and names the run that made it. `signoff run
+signoff/ledgersense.toml` writes its full table to
+build/signoff/ledgersense/spec/table.md. In that run ls_core is simulated
+from its extracted layout (Magic, capacitance only) and the other blocks
+from their schematics with the kit's junction areas and estimated wire
+loads, so every figure of a bench that places the core is marked extracted
+core. The start-up bench holds ls_bias alone, so its two figures are
+schematic. The run ends in SIGNOFF OPEN, with only the offset and CMRR rows
+open (below). `signoff run signoff/ls_core.toml` passes DRC, LVS and the
+extraction of the core and its phase-margin row, and ends in SIGNOFF PASS.
 
-| Figure | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| Input offset at gain 32, sigma of the mismatch samples | ≤ 1.0 mV | 0.811 mV (30 samples), 0.809 mV (29 of 30) | tt, ss_cold | extracted core |
-| Gain error at gain 32 | ≤ 1.0% | 0.023% | ff_hot | extracted core |
-| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.029% | ff_hot | extracted core |
-| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.198% | ff_hot | extracted core |
-| DC CMRR at gain 32, worst of the mismatch samples | ≥ 60 dB | 71.6 dB | ff_hot | extracted core |
-| Phase margin at gain 4 | ≥ 55° | 75.0° | ff_hot | extracted core |
-| Phase margin at gain 4, test bus on | ≥ 55° | 69.5° | ff_hot | extracted core |
-| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 141 kHz | ss_cold | extracted core |
-| Test-mode offset less normal-mode offset | ≤ 100 µV | 4.8 µV | ss_cold | extracted core |
-| VDDA supply current, zero input | ≤ 350 µA | 178 µA | tt | extracted core |
-| Whole circuit, failed checks | 0 | 0 | tt | extracted core |
-| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.198% | ff_hot | extracted core |
-| Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.43 V | ff_hot | extracted core |
-| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot | schematic (ls_bias alone) |
-| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all | schematic (ls_bias alone) |
-| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot | extracted core |
-| Fresh operating points with no hints, transient fallbacks | 0 | 0 | all | extracted core |
-| Current from the ATEST_IN pin, St off, INP at -0.45 V | ≤ 1 µA | 0.0091 µA | ff_hot | extracted core |
-| Gain-32 deviation from a straight line over ± 0.95 of full scale | ≤ 0.02% | 0.0043% | ff_hot | extracted core |
-| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 34.5 nV/√Hz | tt | extracted core |
-| DC CMRR, worst of the mismatch samples (stretch) | ≥ 80 dB | 71.6 dB, missed | ff_hot | extracted core |
-| Model gain against transistors | ≤ 0.2% | not built | - | - |
+| Figure | Limit | Worst | Where | View | Run |
+|---|---|---|---|---|---|
+| Input offset at gain 32, sigma of the mismatch samples | ≤ 1.0 mV | 0.811 mV (30 samples), 0.809 mV (29 of 30) | tt, ss_cold | extracted core | signoff run, offset bench |
+| Gain error at gain 32 | ≤ 1.0% | 0.023% | ff_hot | extracted core | signoff run, gain bench |
+| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.029% | ff_hot | extracted core | signoff run, gain bench |
+| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.198% | ff_hot | extracted core | signoff run, gain bench |
+| DC CMRR at gain 32, worst of the mismatch samples | ≥ 60 dB | 71.6 dB (89 of 90 samples) | ff_hot | extracted core | signoff run, cmrr bench |
+| Phase margin at gain 4 | ≥ 55° | 75.0° | ff_hot | extracted core | signoff run, stability bench |
+| Phase margin at gain 4, test bus on | ≥ 55° | 69.5° | ff_hot | extracted core | signoff run, stability bench |
+| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 140.7 kHz | ss_cold | extracted core | signoff run, bandwidth bench |
+| Test-mode offset less normal-mode offset | ≤ 100 µV | 4.8 µV | ss_cold | extracted core | signoff run, testmode bench |
+| VDDA supply current, zero input | ≤ 350 µA | 178.1 µA | tt | extracted core | signoff run, supply bench |
+| Whole circuit, failed checks | 0 | 0 | tt | extracted core | signoff run, system bench |
+| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.198% | ff_hot | extracted core | signoff run, system bench |
+| Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.43 V | ff_hot | extracted core | signoff run, system bench |
+| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot | schematic (ls_bias alone) | signoff run, startup bench |
+| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all | schematic (ls_bias alone) | signoff run, startup bench |
+| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot | extracted core | signoff run, offset bench |
+| Fresh operating points with no hints, transient fallbacks | 0 | 0 | all | extracted core | signoff run, op bench |
+| Current from the ATEST_IN pin, St off, INP at -0.45 V | ≤ 1 µA | 0.0091 µA | ff_hot | extracted core | signoff run, stleak bench |
+| Gain-32 deviation from a straight line over ± 0.95 of full scale | ≤ 0.02% | 0.0043% | ff_hot | extracted core | signoff run, nonlin bench |
+| Model gain at gain 32 against transistors | ≤ 0.2% | 0.0014% | tt | model and extracted core | signoff run, model bench |
+| Model nonlinearity less the transistors' | ≤ 0.002% | 0.00071% | ff_hot | model and extracted core | signoff run, model bench |
+| Model bandwidth at gain 32 against transistors | ≤ 5% | 0.58% | ss_cold | model and extracted core | signoff run, model bench |
+| Tap fractions of ladders P and N apart, four gains | ≤ 0.1% | 0 | all | extracted core | signoff run, model bench |
+| Test program's offset less the normal-mode offset, 5 samples | ≤ 100 µV | 9.9 µV | ss_cold | extracted core | signoff run, testprog bench |
+| Test program's gain against the normal-mode gain, 5 samples | ≤ 0.1% | 0.053% | tt | extracted core | signoff run, testprog bench |
+| Controller bench, failed checks (43,071 checks) | 0 | 0 | - | RTL | signoff run, logic bench |
+| Controller outputs unknown after reset | 0 | 0 | - | RTL | signoff run, logic bench |
+| Controller setup slack, 5% derate | ≥ 0 ns | 28.92 ns | slow | routed netlist | signoff run, flow bench |
+| Controller hold slack, 5% derate | ≥ 0 ns | 0.121 ns | fast | routed netlist | signoff run, flow bench |
+| Controller routing violations | 0 | 0 | - | routed layout | signoff run, flow bench |
+| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 34.5 nV/√Hz | tt | extracted core | signoff run, noise bench |
+| DC CMRR, worst of the mismatch samples (stretch) | ≥ 80 dB | 71.6 dB, missed | ff_hot | extracted core | signoff run, cmrr bench |
+| Layout area of ls_core | reported | 52,428 µm² | - | drawn layout | signoff run of ls_core.toml |
+| Model nonlinearity at every gain over the full scale | - | 0.0043% | ff_hot, gain 32 | model | make linearity |
+| Test program against the model, ± 1 mV, ± 0.5% | - | 13.9 µV, 0.045% | ff_hot | model | make calibration |
+| Gate-level system bench, failed checks | - | 0 | tt | routed netlist, extracted core | make system-gates |
 
 The offset and CMRR rows hold on 89 of their 90 mismatch runs. At ss_cold
 sample 25 gmin and source stepping fail: the offset bench's point is found
@@ -130,19 +147,14 @@ them. Their figures above are read from the same run's per-sample outputs
 (each run folder's post.log under build/signoff/ledgersense/spec/offset and
 spec/cmrr): the offset sigma is 0.811 mV over 30 samples at tt, 0.809 mV
 over 29 at ss_cold and 0.805 mV over 30 at ff_hot, and the worst CMRR is
-72.1, 72.5 and 71.6 dB at those corners. The phase margin and bandwidth figures are the stability and bandwidth
-benches of the same run. The stability bench run alone on the core in
-signoff/ls_core.toml gives the same 75.0° at ff_hot.
+72.1, 72.5 and 71.6 dB at those corners.
 
-The layout of ls_core measures 52,428 µm² (ls_core.area_um2 from `signoff run
-signoff/ls_core.toml`, drawn layout). The
-project's own check of two of the kit's rules (`make kit-rules`,
+The project's own check of two of the kit's rules (`make kit-rules`,
 layout/kit_rules.py) finds every N+ area outside a well within 14.7 µm of a
 substrate tie (LU.b, at most 20 µm) and no spacing violation beside wide
-lines on Metal1 to Metal5 or TopMetal2.
-
-Each block's shortest bench was also run at the crossings that the
-specification's ranges allow (`make crossings`, doc/crossings.md).
+lines on Metal1 to Metal5 or TopMetal2. Each block's shortest bench was also
+run at the crossings that the specification's ranges allow (`make
+crossings`, doc/crossings.md).
 
 ## 4 Use
 
@@ -157,6 +169,12 @@ The commands below build and check the design:
 | `python3 -m testprog READINGS --gain 32` | the production test program: offset, gain and gain error of a part from its SHORT and FORCE readings (doc/testprog.md) |
 | `make flow` | takes the controller through the stock OpenROAD flow (ORFS) and prints its routed slack at the slow and fast corners and its routing violations |
 | `make system-gates` | runs the system bench at tt with the routed controller's gate netlist in place of the RTL (doc/system_gates.md), outside CI |
+| `make model` | compiles the Verilog-A model to build/ledgersense.osdi with OpenVAF |
+| `make model-cards` | runs the model bench at tt, ss_cold and ff_hot into build/model/CORNER, each leaving its fitted card (model_card.spice) |
+| `make linearity` | the model's nonlinearity at every gain over the full scale (doc/model/linearity.md), outside CI |
+| `make spectra` | the model's noise densities and a long transient spectrum with a seeded input (doc/model/spectra.md), outside CI |
+| `make calibration` | the test program on the model's readings against the model's own offset and gain (doc/model/calibration.md), outside CI |
+| `make plots` | draws the datasheet's curves into doc/img from the last `signoff run` and `make linearity` |
 | `make test` | what CI runs: the generator checks, the tests of the project's scripts, the kit-rule check and `signoff run` on each configuration in signoff/ |
 
 The controller's RTL is checked by the command bench `logic` of
@@ -167,10 +185,10 @@ unknown under and after reset. `signoff sim signoff/ledgersense.toml logic
 --corner tt` runs both in about a second.
 
 The project needs these tools on the path: ngspice with OSDI and d_cosim,
-Icarus Verilog (iverilog, vvp), yosys, the OpenROAD flow scripts (ORFS,
+OpenVAF (openvaf), Icarus Verilog (iverilog, vvp), yosys, the OpenROAD flow scripts (ORFS,
 found through $FLOW_HOME) with OpenROAD, KLayout with its Python module and the
 PDK's PCells (used through $PYTHON_EXE where it is set), Magic and netgen for
-signoff's drawn checks, Python 3 with numpy and pytest, and `signoff`, the
+signoff's drawn checks, Python 3 with numpy, pytest and matplotlib, and `signoff`, the
 sign-off command installed on the machine. `signoff` judges every row of the
 specification. Only its last line SIGNOFF PASS means signed off. The run
 ends in SIGNOFF OPEN while items stand in signoff/pending, which `make test`
@@ -186,17 +204,18 @@ cores.
 
 ## 5 Open items
 
-signoff/pending lists every row not met and every part not built yet: the
-datasheet. It also holds the offset and CMRR rows for the one mismatch
-sample that is void (section 3). The CMRR stretch row is missed and gates
-nothing.
+Every part of the specification is built. signoff/pending holds the offset
+and CMRR rows for the one mismatch sample that is void (section 3) and the
+CMRR stretch row, which is missed and gates nothing.
 
-Three faults are planted and caught: a tap clamp of the layout wired one tap
+Four faults are planted and caught: a tap clamp of the layout wired one tap
 off (tests/faults/layout_tap8_clamp_one_tap_off.patch, refused by LVS in
 signoff/ls_core.toml), the start-up injector's gate on the wrong node
-(tests/faults/startup_injector_gate.patch, caught by the startup row) and
-the key compared on its low seven bits (tests/faults/logic_key_compare.patch,
-caught by the logic_bench row).
+(tests/faults/startup_injector_gate.patch, caught by the startup row),
+ladder N's gain-8 tap one strip late (tests/faults/ladder_n_tap8_one_strip_late.patch,
+which moves the model's fitted tap fraction and is caught by the
+ladder_match row) and the key compared on its low seven bits
+(tests/faults/logic_key_compare.patch, caught by the logic_bench row).
 
 doc/design_review.rst keeps the reviews with the bench that covers each
 finding, doc/failures.md the design failures met so far, and doc/crossings.md

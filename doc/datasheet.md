@@ -106,15 +106,132 @@ below 0.3 V, so no mode change connects INP or INN to ATEST_IN.
 
 ## 4 Electrical characteristics
 
-TABLE
+The figures below come from one run of `signoff run
+signoff/ledgersense.toml`, the run that CI makes, on this revision's
+circuits and benches (7 min on 8 cores). It simulates ls_core from its Magic
+extraction (capacitance only) and the other blocks from their schematics
+with the kit's junction areas and estimated wire loads, so every figure of a
+bench that places the core is marked "extracted core". The corners are
+listed first.
+
+| Corner | MOS | rppd, cmim | VDDA | VDDD | Temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 1.2 V | 27 C |
+| ss_cold | ss | wcs | 3.0 V | 1.08 V | -40 C |
+| ff_hot | ff | bcs | 3.6 V | 1.32 V | 125 C |
+
+Unless a row says otherwise, V_cm is 0 V, the shunt pins are fed through
+1 Ω, REF comes from 1.2 V through 1 kΩ, OUT drives 5 pF ‖ 100 kΩ, ATEST
+drives 10 pF ‖ 1 MΩ and ATEST_IN is driven through 100 Ω. The table gives
+each row's limit, its figure at tt and its worst figure over the corners.
+
+| Parameter | Conditions | Limit | tt | Worst | At | View |
+|---|---|---|---|---|---|---|
+| Input offset, sigma | gain 32, 30 mismatch samples a corner | ≤ 1.0 mV | 0.811 mV | 0.811 mV | tt (ss_cold 0.809 mV over 29 of 30) | extracted core |
+| Gain error | gain 32 | ≤ 1.0% | 0.0125% | 0.0234% | ff_hot | extracted core |
+| Gain error over common mode | gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.0143% | 0.0290% | ff_hot | extracted core |
+| Gain error, taps below ground | gain 4, V_cm -0.2 V, INP at -0.45 V | ≤ 1.0% | 0.0851% | 0.198% | ff_hot | extracted core |
+| Gain error, whole circuit | four gains, controller co-simulated | ≤ 1.0% | 0.0851% | 0.198% | ff_hot | extracted core |
+| Nonlinearity | gain 32, ± 0.95 of full scale, % of 1.0 V | ≤ 0.02% | 0.00038% | 0.0043% | ff_hot | extracted core |
+| DC CMRR, worst sample | gain 32, V_cm -0.2 to 0.5 V, 30 samples a corner | ≥ 60 dB | 72.1 dB | 71.6 dB | ff_hot (89 of 90 samples) | extracted core |
+| Phase margin | gain 4 | ≥ 55° | 79.8° | 75.0° | ff_hot | extracted core |
+| Phase margin, test bus on | gain 4 | ≥ 55° | 74.5° | 69.5° | ff_hot | extracted core |
+| -3 dB bandwidth | gain 32 | ≥ 100 kHz | 161.7 kHz | 140.7 kHz | ss_cold | extracted core |
+| Test-mode offset less normal-mode offset | input-referred, SHORT with ATEST_IN at 0 V | ≤ 100 µV | 2.9 µV | 4.8 µV | ss_cold | extracted core |
+| VDDA supply current | zero input, test mode off | ≤ 350 µA | 178.1 µA | | tt only | extracted core |
+| Bias start-up | to 95% of the final current, 1 µs and 1 ms ramps | ≤ 20 µs | 0.51 µs | 1.22 µs | ff_hot | schematic (ls_bias alone) |
+| Bias current after start-up against a separate conducting point | end of both ramps | ≤ 5% | 7e-8 % | 8e-8 % | ss_cold | schematic (ls_bias alone) |
+| Input pair Vsd margin | both gates at -0.19 V | ≥ 0 mV | 681 mV | 529 mV | ff_hot | extracted core |
+| ATEST_IN current, St off | gain 4, INP at -0.45 V | ≤ 1 µA | 0.00002 µA | 0.0091 µA | ff_hot | extracted core |
+| Worst switch Vgs or Vgd | whole-circuit run | ≤ 3.6 V | 3.21 V | 3.43 V | ff_hot | extracted core |
+| Fresh operating points reached by the transient fallback | gains 4 and 8, V_cm -0.2, 0 and 0.5 V, no hints | 0 | 0 | 0 | all | extracted core |
+| Whole circuit, failed checks | four gains and every test-mode sequence, controller co-simulated | 0 | 0 | | tt only | extracted core |
+| Input noise density (stretch) | 10 kHz, gain 32, `.noise` | ≤ 35 nV/√Hz | 34.5 nV/√Hz | | tt only | extracted core |
+| DC CMRR (stretch) | as above | ≥ 80 dB | 72.1 dB | 71.6 dB, missed | ff_hot | extracted core |
+| Model gain against transistors | gain 32 | ≤ 0.2% | 0.0014% | 0.0014% | tt | model and extracted core |
+| Model nonlinearity less transistors' | gain 32 | ≤ 0.002% | 0.00004% | 0.00071% | ff_hot | model and extracted core |
+| Model bandwidth against transistors | gain 32 | ≤ 5% | 0.16% | 0.58% | ss_cold | model and extracted core |
+| Ladder P and N tap fractions | ladders alone, four gains | ≤ 0.1% apart | 0 | 0 | all | extracted core |
+| Test program's offset less normal-mode offset | gain 32, 5 samples a corner | ≤ 100 µV | 9.0 µV | 9.9 µV | ss_cold | extracted core |
+| Test program's gain against normal-mode gain | gain 32, 5 samples a corner | ≤ 0.1% | 0.053% | 0.053% | tt | extracted core |
+| Controller bench, failed checks | 43,071 checks, RTL in Icarus | 0 | 0 | | | RTL |
+| Controller outputs unknown after reset | inputs at X | 0 | 0 | | | RTL |
+| Controller setup slack | routed, slow and fast Liberty, 5% derate | ≥ 0 ns | | 28.92 ns | slow | routed netlist |
+| Controller hold slack | as above | ≥ 0 ns | | 0.121 ns | fast | routed netlist |
+| Controller routing violations | | 0 | | 0 | | routed layout |
+
+The offset and CMRR rows give no signoff figure in this run, because at
+ss_cold mismatch sample 25 gmin and source stepping fail. In the offset
+bench the operating point is then found only by ngspice's transient
+fallback, which voids the run, and in the cmrr bench the fallback stops with
+"timestep too small". Their figures above are read from the same run's
+per-sample outputs (each sample's post.log under
+build/signoff/ledgersense/spec/offset and spec/cmrr). Both rows stand in
+signoff/pending, and the attempts on that sample are recorded in
+doc/failures.md (F8). The other 89 samples meet both rows.
 
 ## 5 Typical curves
 
-CURVES
+Each curve is drawn by scripts/plots.py from the outputs of the run of
+section 4 (and, for the last, from `make linearity`).
+
+![Closed-loop gain at the four gains](img/gain_frequency.png)
+
+Closed-loop gain against frequency at tt, extracted core (bandwidth bench,
+which also writes gains 4, 8 and 16).
+
+![Offset histogram](img/offset_histogram.png)
+
+Input offset at gain 32 over the mismatch samples, extracted core (offset
+bench, ss_cold without sample 25).
+
+![Output against common mode](img/cmrr_common_mode.png)
+
+Output change against common mode at gain 32, input-referred, for the first
+ten tt mismatch samples, extracted core (cmrr bench).
+
+![Phase margin per corner](img/phase_margin.png)
+
+Phase margin at gain 4 per corner, with and without the test bus,
+extracted core (stability bench). The dashed line is the 55° limit.
+
+![Bias start-up](img/startup.png)
+
+Bias current of ls_bias alone during a 1 µs VDDA ramp, schematic (startup
+bench).
+
+![Test-mode sequence](img/testmode_sequence.png)
+
+The whole circuit with the controller co-simulated at tt, extracted core
+(system bench): the four gains, then SHORT, FORCE and the test bus through
+serial frames, with the gates of Sn, St and the test-bus switch.
+
+![Model linearity](img/model_linearity.png)
+
+Gain-32 output less its best straight line over the full scale, Verilog-A
+model of each corner (`make linearity`).
 
 ## 6 Layout
 
-LAYOUT
+ls_core is drawn by layout/ls_core.py with the kit's PCells. The input pair
+and its tail sit in common centroid, the two ladders interleave strip by
+strip with a dummy at each end of both rows, and the eight Kelvin tap
+switches with their drivers sit beside the taps. `signoff run
+signoff/ls_core.toml` passes DRC and LVS on it, and its area is 52,428 µm²
+(ls_core.area_um2 of that run). `make kit-rules` finds every N+ area outside
+a well within 14.7 µm of a substrate tie (LU.b allows 20 µm) and no spacing
+violation beside wide lines.
+
+![ls_core layout](../layout/ls_core.png)
+
+The controller is placed and routed by the stock OpenROAD flow (`make
+flow`) with sg13g2_stdcell on a 131 µm × 131 µm die with 2,631 µm² of cells (30% of the core):
+127 cell instances, 35 of them flip-flops, with no routing violation. It
+closes with 28.9 ns of setup slack at the slow corner and 0.12 ns of hold
+slack at the fast one, with no timing exception. The same
+routed netlist with the kit's cell models ran the system bench at tt in
+place of the RTL (`make system-gates`, doc/system_gates.md) with no failed
+check.
 
 ## 7 Verilog-A model
 
