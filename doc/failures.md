@@ -197,3 +197,23 @@ the settled state that the part reaches from normal mode. All 15 samples
 then give a value (doc/testprog.md). The controller lines moved from
 bench_common.inc into bench_lines.inc, so that a deck can drive them with
 its own sequence.
+
+## F14 Model bandwidth a third low
+
+The first fit read the model's gain-bandwidth at the OTA's unity-gain
+crossing and its second pole from the phase there. The OTA's response falls
+faster than two poles near unity gain, so that gbw (3.7 MHz at tt) was well
+below the |A| f of 6.0 MHz that the loop sees at gain 32, and the model's
+closed-loop bandwidth came out at 103 kHz against the transistors' 162 kHz.
+gbw is now read as |A| f at 100 kHz, where the gain-32 loop crosses over, and
+fp2 from the excess phase where |A| falls to 5, the noise gain at gain 4. The
+model's bandwidth is then within 0.6% of the transistors' at every corner,
+and row model_bw_g32 holds it within 5%.
+
+## F15 Clock tree stalls on the SEN gate
+
+In the controller's first flow run the clock-tree builder took the AND gate
+between SEN and the frame registers' clear for a macro sink, inserted 415
+delay buffers to balance it, and detailed placement then failed. The tree is
+now built with CTS_ARGS set in flow/config.mk, including
+-no_insertion_delay; `set_cts_config -delay_buffer_derate 0` did not help.
