@@ -20,7 +20,6 @@ Xtmux vddc 0 VSW inp inn lp ln atest_in out atest
 
 .control
 set numdgt = 10
-let tags = vector(4)
 foreach level -0.2 0 0.25 0.5
   alterparam vin = $level
   alterparam mode = 0
