@@ -199,7 +199,7 @@ point through its transient fallback, because that fallback reports success
 even where the state is not the circuit's own.
 
 .ci/run installs make and the Python packages and then calls `make test`.
-On a clean clone with an empty HOME, .ci/run took 450 s of wall time on 8
+On a clean clone with an empty HOME, .ci/run took 463 s of wall time on 8
 cores.
 
 ## 5 Open items
