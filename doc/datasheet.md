@@ -341,8 +341,8 @@ SHORT and then FORCE by a transient, as on a tester, with ATEST_IN at 0 and
 18.75 mV. Rows testprog_offset and testprog_gain hold the program's offset
 within 100 µV and its gain within 0.1% of the normal-mode figures taken in
 the same run; section 4 gives the worst figures. The program reads the gain
-0.03 to 0.05% low, because St (75 to 130 Ω) stands in series with ladder P
-in place of Sn (2 to 3 Ω).
+0.03 to 0.05% low, because St (75 to 105 Ω in the model cards of section 7)
+stands in series with ladder P in place of Sn (2 to 3 Ω).
 
 `make calibration` runs the same readings on the model of each corner with
 an offset of up to ± 1 mV added and a gain shifted by ± 0.5%
@@ -352,25 +352,30 @@ an offset of up to ± 1 mV added and a gain shifted by ± 0.5%
 ## 9 Application notes
 
 **REF source.** Ladder P runs from INP to REF, so REF sinks the ladder's
-current, V(REF)/R_T (4.0 µA at 1.2 V and tt). Through a source resistance
+current, V(REF)/R_T (4.0 µA at 1.2 V with the tt R_T of section 7, from the
+ladders-alone run of `make model-cards`). Through a source resistance
 R_src this shifts the output by -R_src V(REF)/R_T, a systematic offset of
 -4.0 mV at the output with the 1 kΩ source of the characterization (-125 µV
 input-referred at gain 32, -1.0 mV at gain 4). It also makes the two ladders
 unequal: the gain rises by about R_src/(2 G R_T) relative (0.005% at gain 32)
 and a common-mode change reaches the output as R_src/R_T of itself, which
 caps the CMRR at 20 log(G R_T/R_src), 79.6 dB at gain 32 with 1 kΩ. A REF
-source of a few ohms, or a buffer, removes all three. The offset figures of
-section 4 are taken against the REF source and include this term.
+source of a few ohms, or a buffer, removes all three. These terms are
+computed, not simulated. The offset figures of section 4 are taken against
+the REF source and include this term: the testprog bench's normal-mode
+offset at tt is -144 µV (extracted core, doc/testprog.md), of which -125 µV
+is the REF term and -19 µV the OTA's systematic offset (vos of the tt card).
 
-**Input filter.** Sn is 2 to 3 Ω, against 9.08 kΩ of the first ladder
+**Input filter.** Sn is 2 to 3 Ω (model cards, section 7), against 9.08 kΩ of the first ladder
 section at gain 32. A resistor in series with INP or INN adds to that
 section on one side only: 10 Ω gives 0.11% of gain error at gain 32 and
 lowers the CMRR, so a filter should use equal resistors in both lines, and
 its capacitor goes across INP and INN.
 
 **Test bus.** With TBUS on, OUT also drives ATEST's 10 pF ‖ 1 MΩ through the
-85 Ω gate. The phase margin stays above 55° (row pm_g4_tbus), and the gate's
-drop into 1 MΩ reads the gain 0.0085% low at ATEST.
+gate (85 Ω at tt, 81 to 134 Ω over the model cards of section 7). The phase
+margin stays above 55° (row pm_g4_tbus), and the gate's drop into 1 MΩ
+reads the gain 0.008 to 0.013% low at ATEST, a computed figure.
 
 **Operating point.** The circuit has one operating point in normal use, and
 ngspice finds it at every corner with no hints. The beta multiplier's

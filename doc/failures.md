@@ -194,7 +194,8 @@ point in the same way. The bench now reaches its test-mode points as a tester
 does: a transient starts from the normal-mode point, which converges, and
 switches the controller lines to SHORT and then FORCE, so each reading is
 the settled state that the part reaches from normal mode. All 15 samples
-then give a value (doc/testprog.md). The controller lines moved from
+then give a value (`signoff sim signoff/ledgersense.toml testprog --samples
+5` at each corner, extracted core, doc/testprog.md). The controller lines moved from
 bench_common.inc into bench_lines.inc, so that a deck can drive them with
 its own sequence.
 
@@ -204,10 +205,13 @@ The first fit read the model's gain-bandwidth at the OTA's unity-gain
 crossing and its second pole from the phase there. The OTA's response falls
 faster than two poles near unity gain, so that gbw (3.7 MHz at tt) was well
 below the |A| f of 6.0 MHz that the loop sees at gain 32, and the model's
-closed-loop bandwidth came out at 103 kHz against the transistors' 162 kHz.
+closed-loop bandwidth came out at 103 kHz against the transistors' 162 kHz
+(model at tt in a deck of its own, transistors from the bandwidth bench,
+`signoff sim signoff/ledgersense.toml bandwidth --corner tt`, extracted core).
 gbw is now read as |A| f at 100 kHz, where the gain-32 loop crosses over, and
 fp2 from the excess phase where |A| falls to 5, the noise gain at gain 4. The
-model's bandwidth is then within 0.6% of the transistors' at every corner,
+model's bandwidth is then within 0.6% of the transistors' at every corner
+(model bench, `signoff sim signoff/ledgersense.toml model`),
 and row model_bw_g32 holds it within 5%.
 
 ## F15 Clock tree stalls on the SEN gate
@@ -217,3 +221,16 @@ between SEN and the frame registers' clear for a macro sink, inserted 415
 delay buffers to balance it, and detailed placement then failed. The tree is
 now built with CTS_ARGS set in flow/config.mk, including
 -no_insertion_delay; `set_cts_config -delay_buffer_derate 0` did not help.
+
+## F16 Model fit benches that measured the bench
+
+Three slips in the model's block runs gave wrong fits before any model was
+compared. The OTA's DC servo first drove LP through its 1 Gohm filter
+resistor, so ladder P's 4 µA dropped across it and the OTA sat at its upper
+rail with 1.16 V across its inputs; a unity buffer now drives LP from the
+filter. The OTA deck's `save` list left out onoise_spectrum, so the `.noise`
+plot was empty and the deck failed; the save list now names it. The noise fit
+first weighed every frequency by its power, so the flicker decades set the
+fit and the white density came out negative; it now fits the relative error.
+Each failed loudly (a rail, an ngspice error, a negative density) and none
+reached a card.
