@@ -618,8 +618,16 @@ def bench_op(folder, temp_c):
     return {"fallbacks": fallback_count(folder), "out_err_max_mv": max(errors)}
 
 
+def bench_oppoint(folder, temp_c):
+    """One fresh operating point, counted rather than voided."""
+    out, refs = need(read_values(folder / "oppoint.txt"), "out", "refs")
+    check_reference(refs, "operating point")
+    return {"fallbacks": fallback_count(folder), "out_err_mv": abs(out - refs) * 1e3}
+
+
 BENCHES = {
     "op": bench_op,
+    "oppoint": bench_oppoint,
     "offset": bench_offset,
     "gain": bench_gain,
     "cmrr": bench_cmrr,
@@ -659,7 +667,7 @@ def main(argv):
         if not folder:
             raise MeasureError("no folder given and SIGNOFF_DIR is not set")
         figures = BENCHES[argv[1]](pathlib.Path(folder), corner_temp())
-        if argv[1] != "op" and fallback_count(folder):
+        if argv[1] not in ("op", "oppoint") and fallback_count(folder):
             raise MeasureError("an operating point fell back to ngspice's "
                                "transient, so the run is void")
     except MeasureError as error:
