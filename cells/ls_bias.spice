@@ -8,11 +8,11 @@
 * --------------------------------------------------------------------------
 xmp_left   vbn  vbp VDDA VDDA sg13_hv_pmos w=4u  l=2u   $ OTA PMOS unit, so vbp needs no extra mirror
 xmp_right  vbp  vbp VDDA VDDA sg13_hv_pmos w=4u  l=2u   $ diode of vbp, same unit
-xmn_left   vbn  vbn VSSA VSSA sg13_hv_nmos w=10u l=12u  $ OTA sink unit as the diode of vbn
-xmn_right1 vbp  vbn nr   VSSA sg13_hv_nmos w=10u l=12u  $ K = 4 copies of the sink unit
-xmn_right2 vbp  vbn nr   VSSA sg13_hv_nmos w=10u l=12u
-xmn_right3 vbp  vbn nr   VSSA sg13_hv_nmos w=10u l=12u
-xmn_right4 vbp  vbn nr   VSSA sg13_hv_nmos w=10u l=12u
+xmn_left   vbn  vbn VSSA VSSA sg13_hv_nmos w=14u l=16.8u  $ OTA sink unit as the diode of vbn
+xmn_right1 vbp  vbn nr   VSSA sg13_hv_nmos w=14u l=16.8u  $ K = 4 copies of the sink unit
+xmn_right2 vbp  vbn nr   VSSA sg13_hv_nmos w=14u l=16.8u
+xmn_right3 vbp  vbn nr   VSSA sg13_hv_nmos w=14u l=16.8u
+xmn_right4 vbp  vbn nr   VSSA sg13_hv_nmos w=14u l=16.8u
 xr_gm      nr   VSSA VSSA rppd w=1u l=118u              $ 30 kOhm, sets I_u = 5 uA at tt
 
 * --------------------------------------------------------------------------
@@ -33,16 +33,16 @@ xstart_inj  vbp  kick vbn  VSSA sg13_hv_nmos w=0.5u l=5u   $ feeds both diodes, 
 * while the folding node stays below 0.6 V at ff_hot, which a drop on
 * R_fold alone cannot do.
 xmp_ncas   vbnc vbp  VDDA VDDA sg13_hv_pmos w=4u  l=2u   $ PMOS unit, I_u
-xmn_ncas   vbnc vbnc fold VSSA sg13_hv_nmos w=10u l=2u   $ replica of the OTA cascode
+xmn_ncas   vbnc vbnc fold VSSA sg13_hv_nmos w=20u l=1u ng=2 $ replica of the OTA cascode
 xr_fold    fold VSSA VSSA rppd w=1u l=270u               $ 69 kOhm
 xr_share   vbnz fold VSSA rppd w=1u l=880u               $ 226 kOhm from the diode voltage
 xmp_share  vbnz vbp  VDDA VDDA sg13_hv_pmos w=4u  l=2u   $ PMOS unit, I_u
-xmn_share  vbnz vbnz VSSA VSSA sg13_hv_nmos w=10u l=12u  $ sink unit diode, near 0.87 V
+xmn_share  vbnz vbnz VSSA VSSA sg13_hv_nmos w=14u l=16.8u  $ sink unit diode, near 0.87 V
 
 * --------------------------------------------------------------------------
 * PMOS cascode bias (vbpc)
 * --------------------------------------------------------------------------
-xmn_pcas   vbpc vbn  VSSA VSSA sg13_hv_nmos w=10u l=12u  $ sink unit, I_u
+xmn_pcas   vbpc vbn  VSSA VSSA sg13_hv_nmos w=14u l=16.8u  $ sink unit, I_u
 xmp_pcas   vbpc vbpc mirr VDDA sg13_hv_pmos w=10u l=2u   $ replica of the OTA cascode
 xr_mirror  VDDA mirr VSSA rppd w=1u l=405u               $ 104 kOhm, mirror Vsd = Vdsat + 0.16 V at tt
 

@@ -6,22 +6,24 @@
 * --------------------------------------------------------------------------
 * Tail and input pair
 * --------------------------------------------------------------------------
-* tail: four vbp units in one device, 20 uA
-XMT  cs   vbp  VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4
-* pair: 100u/2.5u gives 250 um2 a side for 0.4 mV sigma; n-well at VDDA
-* keeps the sources near 0.8 V with the gates at -0.19 V
-XM1  fa   gp   cs   VDDA sg13_hv_pmos w=100u l=2.5u ng=10
-XM2  fb   gn   cs   VDDA sg13_hv_pmos w=100u l=2.5u ng=10
+* tail: six vbp units in one device, 30 uA
+XMT  cs   vbp  VDDA VDDA sg13_hv_pmos w=24u l=2u ng=6
+* pair: 200u/2.5u gives 500 um2 a side for about 0.35 mV sigma; n-well at
+* VDDA keeps the sources near 0.8 V with the gates at -0.19 V
+XM1  fa   gp   cs   VDDA sg13_hv_pmos w=200u l=2.5u ng=20
+XM2  fb   gn   cs   VDDA sg13_hv_pmos w=200u l=2.5u ng=20
 
 * --------------------------------------------------------------------------
 * Folding sinks and cascodes
 * --------------------------------------------------------------------------
-* sinks: three vbn units a side, 15 uA at Vov near 0.3 V, 360 um2
-XM3  fa   vbn  VSSA VSSA sg13_hv_nmos w=30u l=12u ng=3
-XM4  fb   vbn  VSSA VSSA sg13_hv_nmos w=30u l=12u ng=3
-* cascodes: vbnc units, fold nodes near 0.5 V
-XM5  v1   vbnc fa   VSSA sg13_hv_nmos w=10u l=2u
-XM6  md   vbnc fb   VSSA sg13_hv_nmos w=10u l=2u
+* sinks: four vbn units of 14u/16.8u a side, 20 uA at Vov near 0.3 V,
+* 940 um2; gm_n / gm_p near 0.55 keeps their offset share near 0.2 mV
+XM3  fa   vbn  VSSA VSSA sg13_hv_nmos w=56u l=16.8u ng=4
+XM4  fb   vbn  VSSA VSSA sg13_hv_nmos w=56u l=16.8u ng=4
+* cascodes: vbnc units at W/L 20, whose small Vdsat leaves XM5 50 mV of
+* Vds margin at ff_hot with OUT at 2.2 V
+XM5  v1   vbnc fa   VSSA sg13_hv_nmos w=20u l=1u ng=2
+XM6  md   vbnc fb   VSSA sg13_hv_nmos w=20u l=1u ng=2
 
 * --------------------------------------------------------------------------
 * PMOS cascode mirror

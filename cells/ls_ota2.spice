@@ -5,13 +5,14 @@
 
 * source: twenty vbp units, 100 uA; it also feeds the load and ladder N
 XM12 OUT vbp  VDDA VDDA sg13_hv_pmos w=80u l=2u ng=20
-* driver: gm near 0.7 mS keeps the output pole above 4x crossover
-* with the 15 pF that OUT sees when the test bus is on
-XM11 OUT v1   VSSA VSSA sg13_hv_nmos w=40u l=1u ng=4
+* driver: W/L 24 puts v1 about 0.1 V above a W/L 40 driver, which the
+* v1-side cascode needs at ff_hot; gm stays near 0.55 mS at ss_cold for
+* the 15 pF that OUT sees when the test bus is on
+XM11 OUT v1   VSSA VSSA sg13_hv_nmos w=24u l=1u ng=4
 
 * Miller capacitor and nulling resistor
-* 3 pF sets GBW near 6 MHz with the pair's 120 uS
-XCC  cz  v1   cap_cmim w=45u l=45u
+* 5 pF sets GBW near 6 MHz with the pair's 200 uS
+XCC  cz  v1   cap_cmim w=58u l=58u
 * 7.8 kohm puts the zero near the output pole at 15 pF
 XRZ  OUT cz   VSSA rppd w=2u l=60u
 
