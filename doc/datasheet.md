@@ -366,11 +366,15 @@ the REF source and include this term: the testprog bench's normal-mode
 offset at tt is -144 µV (extracted core, doc/testprog.md), of which -125 µV
 is the REF term and -19 µV the OTA's systematic offset (vos of the tt card).
 
-**Input filter.** Sn is 2 to 3 Ω (model cards, section 7), against 9.08 kΩ of the first ladder
-section at gain 32. A resistor in series with INP or INN adds to that
-section on one side only: 10 Ω gives 0.11% of gain error at gain 32 and
-lowers the CMRR, so a filter should use equal resistors in both lines, and
-its capacitor goes across INP and INN.
+**Input filter.** Sn is 2 to 3 Ω (model cards, section 7), against 9.08 kΩ of
+the first ladder section at gain 32. The gain is R_fb / R_in of ladder N, so a
+resistor R in series with INN lowers the gain by R / R_in whatever INP
+carries: -0.11% for 10 Ω at gain 32 and -0.017% at gain 4 (R_in 59.9 kΩ). A
+resistor in INP alone leaves the gain and unbalances the two ladders'
+tap fractions, which caps the CMRR near 20 log((1 + G) R_in / R), 90 dB for
+10 Ω at gain 32. Equal resistors in both lines therefore keep the CMRR but
+not the gain. The filter's capacitor goes across INP and INN. These figures
+are computed, not simulated.
 
 **Test bus.** With TBUS on, OUT also drives ATEST's 10 pF ‖ 1 MΩ through the
 gate (85 Ω at tt, 81 to 134 Ω over the model cards of section 7). The phase
