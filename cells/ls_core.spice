@@ -117,10 +117,19 @@ XCLP REF gp cap_cmim w=18u l=18u
 
 * ---- ladders: typed out by scripts/gen_ladder.py, do not edit ----
 * unit strip 70 um x 2 um = 9080.7 ohm, 33 units a ladder
-* P and N strips interleave one by one in the layout rows.
+* P and N strips interleave one by one in the layout row.
+* XRP01* and XRN01* are the gain-32 input groups, three strings of three.
 
 * ladder P, LP to REF
-XRP01 LP     tp32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit
+XRP01A1 LP     p01a1  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01A2 p01a1  p01a2  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01A3 p01a2  tp32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01B1 LP     p01b1  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01B2 p01b1  p01b2  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01B3 p01b2  tp32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01C1 LP     p01c1  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01C2 p01c1  p01c2  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRP01C3 p01c2  tp32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
 XRP02 tp32   tp16   VSSA rppd w=2u l=65.865u   $ 0.94118 unit
 XRP03 tp16   p3     VSSA rppd w=2u l=70.000u
 XRP04 p3     tp8    VSSA rppd w=2u l=50.710u   $ 0.72549 unit
@@ -153,10 +162,18 @@ XRP30 p29    p30    VSSA rppd w=2u l=70.000u
 XRP31 p30    p31    VSSA rppd w=2u l=70.000u
 XRP32 p31    p32    VSSA rppd w=2u l=70.000u
 XRP33 p32    p33    VSSA rppd w=2u l=70.000u
-XRP34 p33    REF    VSSA rppd w=2u l=27.835u   $ 0.40000 unit
+XRP34 p33    REF    VSSA rppd w=2u l=20.095u   $ 0.40000 unit less 1 kohm
 
 * ladder N, LN to OUT
-XRN01 LN     tn32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit
+XRN01A1 LN     n01a1  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01A2 n01a1  n01a2  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01A3 n01a2  tn32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01B1 LN     n01b1  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01B2 n01b1  n01b2  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01B3 n01b2  tn32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01C1 LN     n01c1  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01C2 n01c1  n01c2  VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
+XRN01C3 n01c2  tn32   VSSA rppd w=2u l=69.970u   $ 1.00000 unit less the switch
 XRN02 tn32   tn16   VSSA rppd w=2u l=65.865u   $ 0.94118 unit
 XRN03 tn16   n3     VSSA rppd w=2u l=70.000u
 XRN04 n3     tn8    VSSA rppd w=2u l=50.710u   $ 0.72549 unit
@@ -189,13 +206,15 @@ XRN30 n29    n30    VSSA rppd w=2u l=70.000u
 XRN31 n30    n31    VSSA rppd w=2u l=70.000u
 XRN32 n31    n32    VSSA rppd w=2u l=70.000u
 XRN33 n32    n33    VSSA rppd w=2u l=70.000u
-XRN34 n33    OUT    VSSA rppd w=2u l=27.835u   $ 0.40000 unit
+XRN34 n33    n34    VSSA rppd w=2u l=20.095u   $ 0.40000 unit less 1 kohm
+XRNB  n34    OUT    VSSA rppd w=2u l=7.465u   $ balance for REF's 1 kohm source
 
-* dummies, one at each end of both rows
+* dummies, two at each end of the row, and ladder P's place of XRNB
 XRD1 VSSA VSSA VSSA rppd w=2u l=70u
 XRD2 VSSA VSSA VSSA rppd w=2u l=70u
 XRD3 VSSA VSSA VSSA rppd w=2u l=70u
 XRD4 VSSA VSSA VSSA rppd w=2u l=70u
+XRDB VSSA VSSA VSSA rppd w=2u l=7.465u   $ same as XRNB
 * ---- end of ladders ----
 
 .ends ls_core
