@@ -32,16 +32,14 @@ CLAMP_W = 0.3           # driver clamp to the outer terminal, XC*
 CLAMP_L = 4.0
 PULLUP_W = 0.5          # driver pull-up from VSW, XD*
 PULLUP_L = 1.0
-LEAD_CAP_W = 18.0       # lead capacitors XCLP and XCLN
-LEAD_CAP_L = 18.0
 
 # --------------------------------------------------------------------------
 # OTA devices, as fingers of the schematic's sizes (w, l per finger)
 # --------------------------------------------------------------------------
-PAIR = (10.0, 2.5)      # XM1 XM2 100u/2.5u ng=10, five fingers a side in each row
-TAIL = (4.0, 2.0)       # XMT 16u/2u ng=4
-SINK = (10.0, 12.0)     # XM3 XM4 30u/12u ng=3, one finger a side in each unit
-NCASCODE = (10.0, 2.0)  # XM5 XM6 10u/2u
+PAIR = (10.0, 2.5)      # XM1 XM2 200u/2.5u ng=20, ten fingers a side in each row
+TAIL = (4.0, 2.0)       # XMT 24u/2u ng=6
+SINK = (14.0, 16.8)     # XM3 XM4 56u/16.8u ng=4, ABBA twice in one row
+NCASCODE = (10.0, 1.0)  # XM5 XM6 20u/1u ng=2, drain between the fingers
 MIRROR = (10.0, 15.0)   # XM7 XM8 20u/15u ng=2
 PCASCODE = (10.0, 2.0)  # XM9 XM10 10u/2u
 
@@ -351,43 +349,86 @@ class Router:
 # ==========================================================================
 # Ladders
 # ==========================================================================
+# A ladder's strips by stem (the instance name after XRP or XRN): the 3 x 3
+# gain-32 input group 01A1 to 01C3, strips 02 to 34, and B, the balance strip
+# of ladder N, whose place in ladder P holds the dummy XRDB.
+GROUP = [f"01{string}{place}" for string in "ABC" for place in (1, 2, 3)]
+STEMS = GROUP + [f"{k:02d}" for k in range(2, 35)]
+PLACES = len(STEMS) + 1         # 43 places a ladder along the row, B included
+CENTRE_PLACE = PLACES // 2
+SLOTS = 2 * PLACES + 4          # P and N interleaved, two end dummies each side
+
+# group from left to right: first and middle strips of A, B, C, then their last strips
+GROUP_ORDER = ["01A1", "01A2", "01B1", "01B2", "01C1", "01C2", "01A3", "01B3", "01C3"]
+
+
 def read_ladders(path):
     """Nodes and length of every rppd strip of the schematic, by instance name."""
     strips = {}
-    pattern = re.compile(r"^(XR[PND]\d+)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+w=\S+\s+l=([\d.]+)u", re.M)
+    pattern = re.compile(r"^(XR[PND]\w+)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+w=\S+\s+l=([\d.]+)u", re.M)
     for name, node_a, node_b, length in pattern.findall(pathlib.Path(path).read_text()):
         value = float(length)
         if abs(value - snap(value)) > 1e-9:
             raise ValueError(f"{name}: l = {value} um is off the {GRID} um grid")
         strips[name] = (node_a, node_b, value)
-    missing = [f"XR{side}{k:02d}" for side in "PN" for k in range(1, 35)
-               if f"XR{side}{k:02d}" not in strips]
-    if missing or not any(name.startswith("XRD") for name in strips):
+    missing = [f"XR{side}{stem}" for side in "PN" for stem in STEMS if f"XR{side}{stem}" not in strips]
+    if missing or not any(re.fullmatch(r"XRD\d+", name) for name in strips):
         raise ValueError(f"{path}: ladder strips missing: {missing or 'dummies'}")
     return strips
 
 
-def ladder_position(k):
-    """Place of strip k (1 to 34) in its ladder's order along the row, 0 to 33."""
-    centre = {1: 16, 2: 17, 3: 15, 4: 18, 5: 14, 6: 19, 7: 13}
-    if k in centre:
-        return centre[k]
-    return 20 - k if k <= 20 else k - 1
+def read_lead_caps(path):
+    """Width and length in um of XCLP and XCLN, which must be drawn alike."""
+    pattern = re.compile(r"^(XCL[PN])\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", re.M)
+    sizes = {name: (float(w), float(l)) for name, w, l in pattern.findall(pathlib.Path(path).read_text())}
+    if set(sizes) != {"XCLP", "XCLN"} or sizes["XCLP"] != sizes["XCLN"]:
+        raise ValueError(f"{path}: lead capacitors XCLP and XCLN missing or unequal: {sizes}")
+    return sizes["XCLP"]
+
+
+def ladder_position(stem):
+    """Place of a strip in its ladder's order along the row, 0 to 42.
+
+    The group fills the nine places about the centre, with the three last
+    strips of its strings beside strip 02 to keep the tap-32 node short.
+    Strips 02 to 07 alternate right and left of it, 08 to 21 run out to the
+    left end, and 22 to 34 then B run from the right of the centre block.
+    """
+    if stem in GROUP:
+        return CENTRE_PLACE - 4 + GROUP_ORDER.index(stem)
+    if stem == "B":
+        return PLACES - 1
+    k = int(stem)
+    if k <= 7:
+        return CENTRE_PLACE + 4 + k // 2 if k % 2 == 0 else CENTRE_PLACE - 4 - k // 2
+    if k <= CENTRE_PLACE:
+        return CENTRE_PLACE - k
+    return k + 7            # 22 lands beside 06, at the right of the centre block
+
+
+def enters_at_bottom(stem):
+    """Odd steps along a ladder enter at the bottom, so that links alternate between the channels."""
+    if stem in GROUP:
+        return stem[3] != "2"
+    return stem == "B" or int(stem) % 2 == 1
 
 
 def ladder_row(canvas, strips):
-    """Strip k enters at the bottom when k is odd, so links alternate between the two channels."""
-    row = Row("ladder", tracks_dn=10, tracks_up=10)
-    slots = {}
+    """The strips in slots of one pitch, P left of N in every place; XRNB and XRDB may be absent."""
+    row = Row("ladder", tracks_dn=13, tracks_up=10)
+    names = {}
     for ladder in "PN":
-        for k in range(1, 35):
-            node_a, node_b, length = strips[f"XR{ladder}{k:02d}"]
-            bottom, top = (node_a, node_b) if k % 2 else (node_b, node_a)
-            slots[2 + 2 * ladder_position(k) + (ladder == "N")] = strip(canvas, length, bottom, top)
-    dummies = sorted(name for name in strips if name.startswith("XRD"))
-    for slot, name in zip((0, 1, 70, 71), dummies):
-        slots[slot] = strip(canvas, strips[name][2], "VSSA", "VSSA")
-    for slot, device in sorted(slots.items()):
+        for stem in STEMS + ["B"]:
+            name = "XRDB" if (ladder, stem) == ("P", "B") else f"XR{ladder}{stem}"
+            if name in strips:
+                names[2 + 2 * ladder_position(stem) + (ladder == "N")] = (name, enters_at_bottom(stem))
+    dummies = sorted(name for name in strips if re.fullmatch(r"XRD\d+", name))
+    names |= {slot: (name, True) for slot, name in zip((0, 1, SLOTS - 2, SLOTS - 1), dummies)}
+    for slot, (name, upright) in sorted(names.items()):
+        node_a, node_b, length = strips[name]
+        bottom, top = (node_a, node_b) if upright else (node_b, node_a)
+        device = strip(canvas, length, bottom, top)
+        device.name = name
         device.x = slot * STRIP_PITCH
         row.devices.append(device)
     return row
@@ -490,7 +531,8 @@ def right_end(row):
 def build(out_path):
     canvas = Canvas("ls_core")
     strips = read_ladders(SCHEMATIC)
-    centre = 35.5 * STRIP_PITCH + 1.0
+    cap_w, cap_l = read_lead_caps(SCHEMATIC)
+    centre = (SLOTS - 1) / 2 * STRIP_PITCH + 1.0
 
     # ladders
     ladder = ladder_row(canvas, strips)
@@ -501,10 +543,10 @@ def build(out_path):
     right = max(right_end(row) for row in (switches, clamps, pullups)) + 1.0
 
     # pair in two rows (ABBA then BAAB), tail beside it in the same n-well
-    pattern = "ABBAABBAAB"
+    pattern = "ABBA" * 5
     first = pair_row(canvas, "pair_low", pattern, "dn")
     second = pair_row(canvas, "pair_high", pattern.translate(str.maketrans("AB", "BA")), "up")
-    tail = mos(canvas, "pmosHV", TAIL, ["VDDA", "cs", "VDDA", "cs", "VDDA"], ["vbp"] * 4,
+    tail = mos(canvas, "pmosHV", TAIL, ["VDDA", "cs"] * 3 + ["VDDA"], ["vbp"] * 6,
                {"VDDA": "dn", "cs": "dn", "vbp": "up"})
     pair_low = centred(Row("pair_low", 3, 5), first, centre)
     pair_low.pack([tail], right_end(pair_low) + 2.0)
@@ -512,13 +554,12 @@ def build(out_path):
     well_left = min(left, pair_low.devices[0].x) - 1.0
     well_right = max(right, right_end(pair_low) + 1.0)
 
-    # sinks: three shared-source units make ABABAB, dummies at the ends
+    # sinks: ABBAABBA on shared sources, dummies at the ends
     sides = {"fa": "up", "fb": "up", "VSSA": "dn", "vbn": "dn"}
     sinks = centred(Row("sinks", 3, 3),
-                    [dummy(canvas, "nmosHV", SINK, "VSSA", "dn")]
-                    + [mos(canvas, "nmosHV", SINK, ["fa", "VSSA", "fb"], ["vbn", "vbn"], sides)
-                       for _ in range(3)]
-                    + [dummy(canvas, "nmosHV", SINK, "VSSA", "dn")], centre)
+                    [dummy(canvas, "nmosHV", SINK, "VSSA", "dn"),
+                     mos(canvas, "nmosHV", SINK, ["fa", "VSSA", "fb", "VSSA"] * 2 + ["fa"], ["vbn"] * 8, sides),
+                     dummy(canvas, "nmosHV", SINK, "VSSA", "dn")], centre)
     ring_left = sinks.devices[0].x - 3.0
     ring_right = right_end(sinks) + 3.0
 
@@ -526,8 +567,8 @@ def build(out_path):
     sides = {"fa": "dn", "fb": "dn", "vbnc": "dn", "VSSA": "dn", "v1": "up", "md": "up"}
     ncascode = centred(Row("ncascode", 4, 3),
                        [dummy(canvas, "nmosHV", NCASCODE, "VSSA", "dn"),
-                        mos(canvas, "nmosHV", NCASCODE, ["fa", "v1"], ["vbnc"], sides),
-                        mos(canvas, "nmosHV", NCASCODE, ["fb", "md"], ["vbnc"], sides),
+                        mos(canvas, "nmosHV", NCASCODE, ["fa", "v1", "fa"], ["vbnc"] * 2, sides),
+                        mos(canvas, "nmosHV", NCASCODE, ["fb", "md", "fb"], ["vbnc"] * 2, sides),
                         dummy(canvas, "nmosHV", NCASCODE, "VSSA", "dn")], centre)
     sides = {"v1": "dn", "md": "dn", "vbpc": "dn", "ma": "up", "mb": "up", "VDDA": "up"}
     pcascode = centred(Row("pcascode", 4, 4),
@@ -559,18 +600,18 @@ def build(out_path):
 
     # lead capacitors side by side beyond the N tap group
     cap_y = switches.y
-    cap_x = {"P": right + 8.0, "N": right + 12.0 + LEAD_CAP_W}
+    cap_x = {"P": right + 8.0, "N": right + 12.0 + cap_w}
     for side in "PN":
-        canvas.pcell("cmim", {"w": f"{LEAD_CAP_W}u", "l": f"{LEAD_CAP_L}u"}, cap_x[side], cap_y)
+        canvas.pcell("cmim", {"w": f"{cap_w}u", "l": f"{cap_l}u"}, cap_x[side], cap_y)
     bottom_jog = {"P": cap_y - 1.4, "N": cap_y - 2.4}
-    top_jog = {"P": cap_y + LEAD_CAP_L + 1.6, "N": cap_y + LEAD_CAP_L + 3.8}
+    top_jog = {"P": cap_y + cap_l + 1.6, "N": cap_y + cap_l + 3.8}
 
     # columns: supplies outside, gate and output nodes first
     column_x = {"VSSA": router.column("VSSA", -3.0), "VDDA": router.column("VDDA", well_right + 3.0)}
     for net, side in (("gp", "P"), ("gn", "N")):
         column_x[net] = router.column(net, router.pin_centre(net), reach=(bottom_jog[side],))
     for net, side in (("REF", "P"), ("OUT", "N")):
-        channel = [(ladder, "dn")]
+        channel = router.channels_of(net)
         column_x[net] = router.column(net, router.pin_centre(net, channel), channel, reach=(top_jog[side],))
     nets = {pin[1] for row in rows for side in ("dn", "up") for pin in row.pins(side)}
     for net in sorted(nets - set(column_x)):
@@ -580,7 +621,7 @@ def build(out_path):
 
     # capacitor plates: bottom (gate node) on Metal5, top (REF, OUT) through TopVia1
     for net, side in (("gp", "P"), ("gn", "N"), ("REF", "P"), ("OUT", "N")):
-        tab = cap_x[side] + LEAD_CAP_W / 2
+        tab = cap_x[side] + cap_w / 2
         y = bottom_jog[side] if net.startswith("g") else top_jog[side]
         canvas.via(3, column_x[net], y)
         canvas.box("Metal4", column_x[net], y - PAD / 2, tab, y + PAD / 2)
@@ -590,7 +631,7 @@ def build(out_path):
         else:
             canvas.box("Metal5", tab - 0.31, y - 0.31, tab + 0.31, y + 0.31)
             canvas.box("TopVia1", tab - 0.21, y - 0.21, tab + 0.21, y + 0.21)
-            canvas.box("TopMetal1", tab - 0.82, cap_y + LEAD_CAP_L - 1.0, tab + 0.82, y + 0.82)
+            canvas.box("TopMetal1", tab - 0.82, cap_y + cap_l - 1.0, tab + 0.82, y + 0.82)
 
     # n-wells at VDDA, thick oxide over every MOS
     for names in (("pullups", "well_low", "pair_low", "pair_high", "well_mid"),
@@ -607,10 +648,10 @@ def build(out_path):
         canvas.pcell("ptap1", {"w": "0.78u", "l": f"{snap(high - low):.3f}u"}, x, low)
         canvas.box("Metal1", x + 0.14, ring_low.y + 0.2, x + 0.64, high + 0.5)
 
-    # ports
-    ports = {"VDDA": "well_top dn", "VSSA": "ladder dn", "VSW": "pullups up", "LP": "ladder dn",
-             "LN": "ladder dn", "REF": "ladder dn", "OUT": "ladder dn", "v1": "ncascode up",
+    # ports; the ladder ends take whichever channel their last strip reaches
+    ports = {"VDDA": "well_top dn", "VSSA": "ladder dn", "VSW": "pullups up", "v1": "ncascode up",
              "vbp": "pair_low up", "vbn": "sinks dn", "vbpc": "pcascode dn", "vbnc": "ncascode dn"}
+    ports |= {net: f"ladder {router.channels_of(net)[0][1]}" for net in ("LP", "LN", "REF", "OUT")}
     ports |= {f"T{k}B": "clamps up" for k in (4, 8, 16, 32)}
     for net, place in ports.items():
         name, side = place.split()
