@@ -100,11 +100,16 @@ def block_body(name):
 # --------------------------------------------------------------------------
 # Fits
 # --------------------------------------------------------------------------
-def tap_fractions(table, side, end_column, end_level):
-    """Tap fraction from the input end at each gain, at one end voltage."""
+def tap_fractions(table, side, end_column, end_level, level_column=None):
+    """Tap fraction from the input end at each gain, at one end voltage.
+
+    The point is found where level_column (end_column unless given) reads
+    end_level, and each tap is taken over end_column there.
+    """
+    level = measure.column(table, level_column or end_column)
     end = measure.column(table, end_column)
-    index = int(np.argmin(np.abs(end - end_level)))
-    if abs(end[index] - end_level) > 1e-6:
+    index = int(np.argmin(np.abs(level - end_level)))
+    if abs(level[index] - end_level) > 1e-6:
         raise FitError(f"ladder {side}: no point at {end_level} V")
     fractions = {}
     for gain in GAINS:
@@ -122,17 +127,25 @@ def tap_drift(table):
 
 
 def fit_ladders(table):
-    fractions_p = tap_fractions(table, "p", "ref", V_MID)
+    """Card of both ladders, and their tap fractions held against each other.
+
+    The card's P fractions are taken at the REF pin, as the model places
+    them. The match compares ladder P with the REF source's 1 kohm, at the
+    source, against ladder N with its balance strip.
+    """
+    fractions_p = tap_fractions(table, "p", "ref", V_MID, "refs")
+    at_source = tap_fractions(table, "p", "refs", V_MID)
     fractions_n = tap_fractions(table, "n", "outl", V_MID)
     end = measure.column(table, "outl")
     index = int(np.argmin(np.abs(end - V_MID)))
-    r_p = V_MID / abs(measure.column(table, "iref")[index])
+    reference = measure.column(table, "ref")[index]
+    r_p = reference / abs(measure.column(table, "iref")[index])
     r_n = V_MID / abs(measure.column(table, "iout")[index])
     card = {"r_lad_p": r_p, "r_lad_n": r_n, "k_vc": tap_drift(table)}
     for gain in GAINS:
         card[f"kp{gain}"] = fractions_p[gain]
         card[f"kn{gain}"] = fractions_n[gain]
-    mismatch = max(abs(fractions_n[gain] / fractions_p[gain] - 1.0)
+    mismatch = max(abs(fractions_n[gain] / at_source[gain] - 1.0)
                    for gain in GAINS) * 100.0
     return card, {"ladder_mismatch_pct": mismatch,
                   "ladder_kohm": 0.5 * (r_p + r_n) / 1e3}

@@ -49,10 +49,16 @@ def test_switch_record_missing_a_value_fails():
 # --------------------------------------------------------------------------
 # Ladders
 # --------------------------------------------------------------------------
+# Ladder P of 299 kohm hangs from a 1.2 V source through 1 kohm, and ladder N
+# of 300 kohm (its balance strip included) spans 0 V to the swept output.
+PIN = 1.2 * 299e3 / 300e3
+
+
 def ladder_table(fraction_p, fraction_n):
+    """fraction_p is taken at the REF source, fraction_n at the output."""
     ends = np.array([0.2, 1.2, 2.2])
-    table = {"outl": ends, "ref": np.full(3, 1.2),
-             "iref": np.full(3, -1.2 / 300e3), "iout": -ends / 300e3}
+    table = {"outl": ends, "refs": np.full(3, 1.2), "ref": np.full(3, PIN),
+             "iref": np.full(3, -PIN / 299e3), "iout": -ends / 300e3}
     for gain in fit.GAINS:
         table[f"tp{gain}"] = 1.2 * fraction_p[gain] * np.ones(3)
         table[f"tn{gain}"] = ends * fraction_n[gain]
@@ -62,9 +68,9 @@ def ladder_table(fraction_p, fraction_n):
 def test_ladder_fractions_and_resistance():
     nominal = {gain: 1.0 / (gain + 1) for gain in fit.GAINS}
     card, figures = fit.fit_ladders(ladder_table(nominal, nominal))
-    assert card["kp32"] == pytest.approx(1.0 / 33)
+    assert card["kp32"] == pytest.approx(300.0 / 299 / 33)
     assert card["kn4"] == pytest.approx(0.2)
-    assert card["r_lad_p"] == pytest.approx(300e3)
+    assert card["r_lad_p"] == pytest.approx(299e3)
     assert card["r_lad_n"] == pytest.approx(300e3)
     assert figures["ladder_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -77,6 +83,22 @@ def test_ladder_mismatch_either_side(longer):
     fractions = (moved, nominal) if longer == "p" else (nominal, moved)
     _, figures = fit.fit_ladders(ladder_table(*fractions))
     assert figures["ladder_mismatch_pct"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_ladder_match_is_taken_at_the_source():
+    # Taps that match at the REF pin miss the source's 1 kohm by 1/299.
+    nominal = {gain: 1.0 / (gain + 1) for gain in fit.GAINS}
+    at_pin = {gain: fraction * PIN / 1.2 for gain, fraction in nominal.items()}
+    _, figures = fit.fit_ladders(ladder_table(at_pin, nominal))
+    assert figures["ladder_mismatch_pct"] == pytest.approx(100.0 / 299, rel=1e-3)
+
+
+def test_ladder_without_source_column_fails():
+    nominal = {gain: 1.0 / (gain + 1) for gain in fit.GAINS}
+    table = ladder_table(nominal, nominal)
+    del table["refs"]
+    with pytest.raises(Exception):
+        fit.fit_ladders(table)
 
 
 # --------------------------------------------------------------------------
