@@ -108,12 +108,14 @@ XCN4B gbn4  T4B gn   VSSA sg13_hv_nmos w=0.3u l=4u
 * --------------------------------------------------------------------------
 * Lead capacitors
 * --------------------------------------------------------------------------
-* 0.49 pF, set on the extracted core: cancels the tap-node pole at gain 4.
-* At ff_hot with the test bus on, 0.29 pF left 58.8 deg and 0.18 pF 51.1 deg.
+* 0.73 pF, set on the extracted core with the 500 um2 pair: cancels the
+* tap-node pole at gain 4. At ff_hot with the test bus on, 0.49 pF left
+* 61.8 deg and 0.73 pF 69.3 deg.
 * Each reaches its gate behind a tap switch, so at gain 32 it adds a pole
-* near 1 / (2 pi 33 (R_th + R_sw) C); the few-kohm switches keep it high.
-XCLN OUT gn cap_cmim w=18u l=18u
-XCLP REF gp cap_cmim w=18u l=18u
+* near 1 / (2 pi 33 (R_th + R_sw) C); the few-kohm switches keep it high,
+* and 0.86 pF would cost 13% of the gain-32 bandwidth at ss_cold.
+XCLN OUT gn cap_cmim w=22u l=22u
+XCLP REF gp cap_cmim w=22u l=22u
 
 * ---- ladders: typed out by scripts/gen_ladder.py, do not edit ----
 * unit strip 70 um x 2 um = 9080.7 ohm, 33 units a ladder

@@ -11,8 +11,9 @@ XM12 OUT vbp  VDDA VDDA sg13_hv_pmos w=80u l=2u ng=20
 XM11 OUT v1   VSSA VSSA sg13_hv_nmos w=24u l=1u ng=4
 
 * Miller capacitor and nulling resistor
-* 5 pF sets GBW near 6 MHz with the pair's 200 uS
-XCC  cz  v1   cap_cmim w=58u l=58u
+* 4.5 pF sets GBW near 7 MHz with the pair's 200 uS; tuned with the lead
+* capacitors on the extracted core for 69 deg with the test bus on at ff_hot
+XCC  cz  v1   cap_cmim w=52u l=52u
 * 7.8 kohm puts the zero near the output pole at 15 pF
 XRZ  OUT cz   VSSA rppd w=2u l=60u
 
