@@ -15,9 +15,10 @@ VINP  inps  inns {vdiff}
 RINP  inps  inp  1
 RINN  inns  inn  1
 
-* REF from 1.2 V through 1 kohm
+* REF from 1.2 V through rref, 1 kohm unless a run sets it
+.param rref=1k
 VREF  refs  0 1.2
-RREF  refs  ref  1k
+RREF  refs  ref  {rref}
 
 * ATEST_IN through 100 ohm from VATI (bench_lines.inc)
 RATI  atis  atest_in 100

@@ -23,6 +23,10 @@ CHARGE = 1.602176634e-19
 GAIN_NOMINAL = 32.0
 REF_SOURCE_V = 1.2
 FULL_SCALE_V = 1.0
+DC_GAIN_TOLERANCE_PCT = 1.0
+OUTPUT_TOLERANCE_V = 0.02
+CASCODE_OUT_V = 2.2
+DRIVER_OUT_V = 0.25
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w().:\-]*)\s*=\s*(\S+)\s*$")
 
 
@@ -117,6 +121,13 @@ def check_reference(values, where):
                            "so some points were not solved")
 
 
+def check_output(out, target, where):
+    """Fail where OUT missed the level that the bench drives it to."""
+    if abs(out - target) > OUTPUT_TOLERANCE_V:
+        raise MeasureError(f"{where}: OUT at {out:.4f} V, not near {target} V, "
+                           "so the point is not the intended one")
+
+
 # --------------------------------------------------------------------------
 # Figures
 # --------------------------------------------------------------------------
@@ -128,6 +139,11 @@ def vsd_margin_mv(source, drains, temp_c):
     """Least pair Vsd above 4 kT/q + 50 mV, in mV."""
     least = min(source - drain for drain in drains)
     return (least - 4.0 * thermal_voltage(temp_c) - 0.05) * 1e3
+
+
+def saturation_margin_mv(vds, vdsat):
+    """Vds above the saturation voltage, in mV; negative in triode."""
+    return (vds - vdsat) * 1e3
 
 
 def gain_two_point(out_1, in_1, out_2, in_2):
@@ -332,11 +348,48 @@ def bench_stability(folder, temp_c):
 
 
 def bench_bandwidth(folder, temp_c):
+    """-3 dB bandwidth at gain 32, from a point whose low-frequency gain holds.
+
+    The gain is read as the real part at the lowest frequency, so that an
+    inverted output fails as well as a wrong magnitude.
+    """
     table = read_table(folder / "bandwidth_ac.txt")
     response = column(table, "out_re") + 1j * column(table, "out_im")
     frequency = column(table, "frequency")
-    return {"f3db_khz": f3db_hz(frequency, response) / 1e3,
-            "gain_dc": float(np.abs(response[0]))}
+    gain = float(np.real(response[0]))
+    if gain_error_pct(gain, GAIN_NOMINAL) > DC_GAIN_TOLERANCE_PCT:
+        raise MeasureError(f"low-frequency gain {gain:.4f} is more than "
+                           f"{DC_GAIN_TOLERANCE_PCT}% from {GAIN_NOMINAL:g}, "
+                           "so the operating point is wrong")
+    return {"f3db_khz": f3db_hz(frequency, response) / 1e3, "gain_dc": gain}
+
+
+def bench_headroom(folder, temp_c):
+    """Saturation margins of the cascode XM5 and the driver XM11.
+
+    XM5 is read at OUT 2.2 V on a replica that copies its terminal
+    voltages, XM11 at OUT 0.25 V on the device itself.
+    """
+    figures = {}
+    for tag, target, name in (("cascode", CASCODE_OUT_V, "xm5_margin_mv"),
+                              ("driver", DRIVER_OUT_V, "xm11_margin_mv")):
+        out, refs, vds, vdsat = need(read_values(folder / f"headroom_{tag}.txt"),
+                                     "out", "refs", "vds", "vdsat")
+        check_reference(refs, f"headroom {tag} point")
+        check_output(out, target, f"headroom {tag} point")
+        if vdsat <= 0.0:
+            raise MeasureError(f"headroom {tag} point: saturation voltage "
+                               f"{vdsat:.4g} V is not positive")
+        figures[name] = saturation_margin_mv(vds, vdsat)
+    return figures
+
+
+def bench_sysoffset(folder, temp_c):
+    """Input-referred offset at gain 32 with zero input, no mismatch."""
+    out, refs = need(read_values(folder / "sysoffset.txt"), "out", "refs")
+    check_reference(refs, "systematic offset")
+    offset = (out - refs) / GAIN_NOMINAL * 1e6
+    return {"vos_uv": abs(offset), "vos_signed_uv": offset}
 
 
 def bench_testmode(folder, temp_c):
@@ -633,6 +686,8 @@ BENCHES = {
     "cmrr": bench_cmrr,
     "stability": bench_stability,
     "bandwidth": bench_bandwidth,
+    "headroom": bench_headroom,
+    "sysoffset": bench_sysoffset,
     "testmode": bench_testmode,
     "stleak": bench_stleak,
     "nonlin": bench_nonlin,

@@ -16,13 +16,14 @@ xbias vdda 0 vbp vbn vbpc vbnc ls_bias
 * --------------------------------------------------------------------------
 * Sense replica: one PMOS unit into a diode-connected NMOS unit
 * --------------------------------------------------------------------------
-xsense  dsense vbp  vdda vdda sg13_hv_pmos w=4u  l=2u
+xsense  dsense vbp  vdda vdda sg13_hv_pmos w=4u  l=2u      $ PMOS unit of ls_bias
 vsense  dsense dload 0
-xdiode  dload  dload 0    0    sg13_hv_nmos w=10u l=12u
+xdiode  dload  dload 0    0    sg13_hv_nmos w=14u l=16.8u  $ NMOS unit of ls_bias
 
 * --------------------------------------------------------------------------
-* vbp load: 19 more PMOS units (tail and second-stage source)
+* vbp load: 25 more PMOS units (tail XMT 6, second-stage source XM12 20)
 * --------------------------------------------------------------------------
+* PMOS unit of XMT and XM12
 xp01 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
 xp02 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
 xp03 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
@@ -42,32 +43,41 @@ xp16 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
 xp17 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
 xp18 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
 xp19 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp20 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp21 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp22 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp23 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp24 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xp25 ptail vbp vdda vdda sg13_hv_pmos w=4u l=2u
 
-* PMOS drains land on two sink units and a diode bank of the other 17
-xn05  ptail vbn   0 0 sg13_hv_nmos w=10u  l=12u
-xn06  ptail vbn   0 0 sg13_hv_nmos w=10u  l=12u
-xbank ptail ptail 0 0 sg13_hv_nmos w=170u l=12u ng=17
+* PMOS drains land on four sink units and a diode bank of the other 21.
+* With xn01 to xn04 the sinks put the eight units of XM3 and XM4 on vbn.
+xn05  ptail vbn   0 0 sg13_hv_nmos w=14u  l=16.8u     $ NMOS unit, as in XM3 and XM4
+xn06  ptail vbn   0 0 sg13_hv_nmos w=14u  l=16.8u     $ NMOS unit, as in XM3 and XM4
+xn07  ptail vbn   0 0 sg13_hv_nmos w=14u  l=16.8u     $ NMOS unit, as in XM3 and XM4
+xn08  ptail vbn   0 0 sg13_hv_nmos w=14u  l=16.8u     $ NMOS unit, as in XM3 and XM4
+xbank ptail ptail 0 0 sg13_hv_nmos w=294u l=16.8u ng=21 $ 21 NMOS units
 
 * --------------------------------------------------------------------------
 * Folded branches: sink, NMOS cascode, PMOS cascode, PMOS mirror
 * --------------------------------------------------------------------------
-xn01  fold1 vbn   0     0    sg13_hv_nmos w=10u l=12u
-xnc1  top1  vbnc  fold1 0    sg13_hv_nmos w=10u l=2u
-xpc1  top1  vbpc  mir1  vdda sg13_hv_pmos w=10u l=2u
-xpm1  mir1  top1  vdda  vdda sg13_hv_pmos w=20u l=15u
+xn01  fold1 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
+xnc1  top1  vbnc  fold1 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xpc1  top1  vbpc  mir1  vdda sg13_hv_pmos w=10u l=2u       $ size of XM9 and XM10
+xpm1  mir1  top1  vdda  vdda sg13_hv_pmos w=20u l=15u      $ W and L of XM7 and XM8
 
-xn02  fold2 vbn   0     0    sg13_hv_nmos w=10u l=12u
-xnc2  top2  vbnc  fold2 0    sg13_hv_nmos w=10u l=2u
-xpc2  top2  vbpc  mir2  vdda sg13_hv_pmos w=10u l=2u
-xpm2  mir2  top2  vdda  vdda sg13_hv_pmos w=20u l=15u
+xn02  fold2 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
+xnc2  top2  vbnc  fold2 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xpc2  top2  vbpc  mir2  vdda sg13_hv_pmos w=10u l=2u       $ size of XM9 and XM10
+xpm2  mir2  top2  vdda  vdda sg13_hv_pmos w=20u l=15u      $ W and L of XM7 and XM8
 
 * --------------------------------------------------------------------------
 * Cascode legs without a PMOS load
 * --------------------------------------------------------------------------
-xn03  fold3 vbn   0     0    sg13_hv_nmos w=10u l=12u
-xnc3  vdda  vbnc  fold3 0    sg13_hv_nmos w=10u l=2u
-xn04  fold4 vbn   0     0    sg13_hv_nmos w=10u l=12u
-xnc4  vdda  vbnc  fold4 0    sg13_hv_nmos w=10u l=2u
+xn03  fold3 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
+xnc3  vdda  vbnc  fold3 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xn04  fold4 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
+xnc4  vdda  vbnc  fold4 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
 
 * Conducting state for the reference operating point only. The ramps run
 * with uic from 0 V, so they never see this.

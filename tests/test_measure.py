@@ -450,6 +450,16 @@ def test_op_worst_output_error_either_sign(tmp_path, bad):
     assert measure.bench_op(tmp_path, 27.0)["out_err_max_mv"] == pytest.approx(100.0)
 
 
+@pytest.mark.parametrize("first, last", [(1.197, 1.193), (1.193, 1.197)])
+def test_op_worst_output_error_in_both_orders(tmp_path, first, last):
+    op_case(tmp_path, CLEAN_LOG, out=1.1985)
+    text = (tmp_path / "op_points.txt").read_text()
+    text = text.replace("out_4_low = 1.1985", f"out_4_low = {first}")
+    text = text.replace("out_8_high = 1.1985", f"out_8_high = {last}")
+    (tmp_path / "op_points.txt").write_text(text)
+    assert measure.bench_op(tmp_path, 27.0)["out_err_max_mv"] == pytest.approx(7.0)
+
+
 @pytest.mark.parametrize("old, new", [("out_4_low", "out_4_lo"),
                                       ("refs_8_zero = 1.2", "refs_8_zero = 0")],
                          ids=["missing point", "unsolved point"])
@@ -728,3 +738,197 @@ def test_nonlin_garbled_sweep_fails(tmp_path, monkeypatch):
                                             "0.01 1.52 1.2 0.0x1 0\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "nonlin", str(tmp_path)]) == 1
+
+
+# --------------------------------------------------------------------------
+# Bandwidth and its low-frequency gain
+# --------------------------------------------------------------------------
+BANDWIDTH = CASES / "bandwidth_tt"
+
+
+def write_bandwidth(folder, scale=1.0):
+    table = measure.read_table(BANDWIDTH / "bandwidth_ac.txt")
+    lines = ["frequency out_re out_im"]
+    lines += [f"{f:.10e} {scale * re:.10e} {scale * im:.10e}" for f, re, im in
+              zip(table["frequency"], table["out_re"], table["out_im"])]
+    (folder / "bandwidth_ac.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_bandwidth_known_answer():
+    figures = measure.bench_bandwidth(BANDWIDTH, 27.0)
+    assert figures["f3db_khz"] == pytest.approx(159.22, rel=1e-4)
+    assert figures["gain_dc"] == pytest.approx(32.0042, rel=1e-5)
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.008])
+def test_bandwidth_gain_within_one_percent_passes(tmp_path, scale):
+    write_bandwidth(tmp_path, scale)
+    figures = measure.bench_bandwidth(tmp_path, 27.0)
+    assert figures["gain_dc"] == pytest.approx(32.0042 * scale, rel=1e-5)
+    assert figures["f3db_khz"] == pytest.approx(159.22, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, 0.985, 1.015, -1.0],
+                         ids=["half", "double", "low", "high", "inverted"])
+def test_bandwidth_wrong_gain_fails(tmp_path, scale):
+    write_bandwidth(tmp_path, scale)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_bandwidth(tmp_path, 27.0)
+
+
+def test_bandwidth_wrong_gain_exits_non_zero(tmp_path, monkeypatch):
+    write_bandwidth(tmp_path, 0.5)
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "bandwidth", str(tmp_path)]) == 1
+
+
+def test_bandwidth_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_bandwidth(tmp_path, 27.0)
+
+
+# --------------------------------------------------------------------------
+# Output-stage headroom
+# --------------------------------------------------------------------------
+HEADROOM = CASES / "headroom_ff_hot"
+
+
+def copy_headroom(folder, tag=None, old=None, new=None):
+    for name in ("cascode", "driver"):
+        text = (HEADROOM / f"headroom_{name}.txt").read_text()
+        if name == tag:
+            assert old in text
+            text = text.replace(old, new)
+        (folder / f"headroom_{name}.txt").write_text(text)
+
+
+def test_headroom_known_answer():
+    figures = measure.bench_headroom(HEADROOM, 125.0)
+    assert figures["xm5_margin_mv"] == pytest.approx(104.924, abs=1e-3)
+    assert figures["xm11_margin_mv"] == pytest.approx(-104.886, abs=1e-3)
+
+
+def test_saturation_margin_sign():
+    assert measure.saturation_margin_mv(0.30, 0.12) == pytest.approx(180.0)
+    assert measure.saturation_margin_mv(0.12, 0.30) == pytest.approx(-180.0)
+
+
+def test_headroom_reads_each_device_from_its_own_file(tmp_path):
+    copy_headroom(tmp_path, "cascode", "vdsat = 1.6456078487e-01", "vdsat = 2.1456078487e-01")
+    figures = measure.bench_headroom(tmp_path, 125.0)
+    assert figures["xm5_margin_mv"] == pytest.approx(54.924, abs=1e-3)
+    assert figures["xm11_margin_mv"] == pytest.approx(-104.886, abs=1e-3)
+
+
+@pytest.mark.parametrize("tag, old, new", [
+    ("cascode", "out = 2.1963843632e+00", "out = 1.2"),
+    ("driver", "out = 2.4444020588e-01", "out = 0.02"),
+], ids=["cascode point", "driver point"])
+def test_headroom_wrong_output_level_fails(tmp_path, tag, old, new):
+    copy_headroom(tmp_path, tag, old, new)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_headroom(tmp_path, 125.0)
+
+
+@pytest.mark.parametrize("tag, old, new", [
+    ("cascode", "refs = 1.2000000000e+00", "refs = 0"),
+    ("driver", "vdsat = 3.4932599865e-01", "vdsat = 0"),
+    ("cascode", "vds = 2.6948492831e-01", "vd = 2.6948492831e-01"),
+    ("driver", "vds = 2.4444020588e-01", "vds = 2.44x"),
+    ("cascode", "vdsat = 1.6456078487e-01", "vdsat 1.6456078487e-01"),
+], ids=["unsolved", "no saturation voltage", "missing value", "not a number", "garbled line"])
+def test_headroom_bad_input_fails(tmp_path, tag, old, new):
+    copy_headroom(tmp_path, tag, old, new)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_headroom(tmp_path, 125.0)
+
+
+@pytest.mark.parametrize("name", ["cascode", "driver"])
+def test_headroom_missing_file_fails(tmp_path, name):
+    copy_headroom(tmp_path)
+    (tmp_path / f"headroom_{name}.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_headroom(tmp_path, 125.0)
+
+
+# --------------------------------------------------------------------------
+# Systematic offset
+# --------------------------------------------------------------------------
+SYSOFFSET = CASES / "sysoffset_tt"
+
+
+def test_sysoffset_known_answer():
+    figures = measure.bench_sysoffset(SYSOFFSET, 27.0)
+    assert figures["vos_uv"] == pytest.approx(144.0025, abs=1e-4)
+    assert figures["vos_signed_uv"] == pytest.approx(-144.0025, abs=1e-4)
+
+
+@pytest.mark.parametrize("out, signed", [(1.1968, -100.0), (1.2032, 100.0)])
+def test_sysoffset_is_a_magnitude_of_either_sign(tmp_path, out, signed):
+    (tmp_path / "sysoffset.txt").write_text(f"out = {out}\nrefs = 1.2\n")
+    figures = measure.bench_sysoffset(tmp_path, 27.0)
+    assert figures["vos_uv"] == pytest.approx(100.0)
+    assert figures["vos_signed_uv"] == pytest.approx(signed)
+
+
+@pytest.mark.parametrize("text", ["out = 1.1968\nrefs = 0\n", "out = 1.1968\n",
+                                  "out = 1.1968\nrefs 1.2\n", "out = nan\nrefs = 1.2\n"],
+                         ids=["unsolved", "missing value", "garbled line", "not finite"])
+def test_sysoffset_bad_input_fails(tmp_path, text):
+    (tmp_path / "sysoffset.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_sysoffset(tmp_path, 27.0)
+
+
+def test_sysoffset_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_sysoffset(tmp_path, 27.0)
+
+
+def test_sysoffset_main_prints_microvolts(tmp_path, monkeypatch, capsys):
+    (tmp_path / "sysoffset.txt").write_text((SYSOFFSET / "sysoffset.txt").read_text())
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "sysoffset", str(tmp_path)]) == 0
+    assert "vos_uv = 144.002" in capsys.readouterr().out
+
+
+# --------------------------------------------------------------------------
+# Single operating point
+# --------------------------------------------------------------------------
+def test_oppoint_counts_a_fallback_without_voiding(tmp_path, monkeypatch, capsys):
+    (tmp_path / "oppoint.txt").write_text("out = 1.1952\nrefs = 1.2\n")
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "oppoint", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "fallbacks = 1" in printed
+    assert "out_err_mv = 4.8" in printed
+
+
+@pytest.mark.parametrize("out", [1.1952, 1.2048])
+def test_oppoint_output_error_is_a_magnitude(tmp_path, out):
+    (tmp_path / "oppoint.txt").write_text(f"out = {out}\nrefs = 1.2\n")
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    figures = measure.bench_oppoint(tmp_path, 27.0)
+    assert figures["fallbacks"] == 0
+    assert figures["out_err_mv"] == pytest.approx(4.8)
+
+
+@pytest.mark.parametrize("text, log", [("out = 1.1952\nrefs = 0\n", CLEAN_LOG),
+                                       ("out = 1.1952\n", CLEAN_LOG),
+                                       ("out = 1.1952\nrefs = 1.2\n", None)],
+                         ids=["unsolved", "missing value", "missing log"])
+def test_oppoint_bad_input_fails(tmp_path, text, log):
+    (tmp_path / "oppoint.txt").write_text(text)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_oppoint(tmp_path, 27.0)
+
+
+def test_oppoint_missing_file_fails(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_oppoint(tmp_path, 27.0)
