@@ -234,3 +234,23 @@ first weighed every frequency by its power, so the flicker decades set the
 fit and the white density came out negative; it now fits the relative error.
 Each failed loudly (a rail, an ngspice error, a negative density) and none
 reached a card.
+
+## F17 Systematic offset set by the REF source
+
+The sysoffset bench (gain 32, V_cm 0 V, zero input, no mismatch) read 144,
+126 and 175 µV at tt, ss_cold and ff_hot against the 25 µV row (`signoff sim
+signoff/ledgersense.toml sysoffset --corner tt,ss_cold,ff_hot --schematic`).
+Ladder P's current of about 4 µA flows through the 1 kΩ REF source, and
+ladder N has no matching resistance at its OUT end, so the REF pin and OUT
+with it sit about 4 mV below the REF source at tt. With the REF source at 1 mΩ (same run
+with `--at rref=1m`) the figure falls to 19.3, 11.3 and 39.3 µV. A strip at
+the OUT end of ladder N that matches the REF source removes the first term,
+and the row stays open until ladder N carries one.
+
+The 39.3 µV left at ff_hot is the OTA's own. A probe deck at the same point
+(outside CI) found 38.2 µV between gp and gn and none between the gain-32
+taps and the gates, so the tap switches add nothing. The folded branches
+sit far apart, v1 at 0.86 V and md at 2.36 V, and fa and fb differ by
+11 mV, which points to the finite output resistance of the cascode branches.
+That part is not repaired yet, so ff_hot would still miss the row by about
+14 µV with a balanced ladder.
