@@ -20,7 +20,7 @@ EREPD repd 0 xdut.xloop.v1       0 1
 EREPG repg 0 xdut.xloop.vbnc     0 1
 EREPS reps 0 xdut.xloop.xcore.fa 0 1
 * XM5's size, bulk on VSSA as in the core
-XREP  repd repg reps 0 sg13_hv_nmos w=20u l=1u ng=2
+XREP  repd repg reps 0 sg13_hv_nmos w=80u l=4u ng=8
 
 .control
 set numdgt = 10

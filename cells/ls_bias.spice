@@ -33,7 +33,7 @@ xstart_inj  vbp  kick vbn  VSSA sg13_hv_nmos w=0.5u l=5u   $ feeds both diodes, 
 * while the folding node stays below 0.6 V at ff_hot, which a drop on
 * R_fold alone cannot do.
 xmp_ncas   vbnc vbp  VDDA VDDA sg13_hv_pmos w=4u  l=2u   $ PMOS unit, I_u
-xmn_ncas   vbnc vbnc fold VSSA sg13_hv_nmos w=20u l=1u ng=2 $ replica of the OTA cascode
+xmn_ncas   vbnc vbnc fold VSSA sg13_hv_nmos w=80u l=4u ng=8 $ replica of the OTA cascode
 xr_fold    fold VSSA VSSA rppd w=1u l=270u               $ 69 kOhm
 xr_share   vbnz fold VSSA rppd w=1u l=880u               $ 226 kOhm from the diode voltage
 xmp_share  vbnz vbp  VDDA VDDA sg13_hv_pmos w=4u  l=2u   $ PMOS unit, I_u

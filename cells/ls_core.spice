@@ -20,10 +20,13 @@ XM2  fb   gn   cs   VDDA sg13_hv_pmos w=200u l=2.5u ng=20
 * 940 um2; gm_n / gm_p near 0.55 keeps their offset share near 0.2 mV
 XM3  fa   vbn  VSSA VSSA sg13_hv_nmos w=56u l=16.8u ng=4
 XM4  fb   vbn  VSSA VSSA sg13_hv_nmos w=56u l=16.8u ng=4
-* cascodes: vbnc units at W/L 20, whose small Vdsat leaves XM5 50 mV of
-* Vds margin at ff_hot with OUT at 2.2 V
-XM5  v1   vbnc fa   VSSA sg13_hv_nmos w=20u l=1u ng=2
-XM6  md   vbnc fb   VSSA sg13_hv_nmos w=20u l=1u ng=2
+* cascodes: vbnc units at W/L 20, whose small Vdsat keeps XM5 above the
+* 50 mV Vds margin at ff_hot with OUT at 2.2 V. L is 4u because their
+* drains sit 1.5 V apart (v1 against md): at 1u the DIBL moved fa from fb
+* by 11 mV, and the sinks' output conductance turned that into 39 uV of
+* systematic offset at ff_hot.
+XM5  v1   vbnc fa   VSSA sg13_hv_nmos w=80u l=4u ng=8
+XM6  md   vbnc fb   VSSA sg13_hv_nmos w=80u l=4u ng=8
 
 * --------------------------------------------------------------------------
 * PMOS cascode mirror

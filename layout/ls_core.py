@@ -39,7 +39,7 @@ PULLUP_L = 1.0
 PAIR = (10.0, 2.5)      # XM1 XM2 200u/2.5u ng=20, ten fingers a side in each row
 TAIL = (4.0, 2.0)       # XMT 24u/2u ng=6
 SINK = (14.0, 16.8)     # XM3 XM4 56u/16.8u ng=4, ABBA twice in one row
-NCASCODE = (10.0, 1.0)  # XM5 XM6 20u/1u ng=2, drain between the fingers
+NCASCODE = (10.0, 4.0)  # XM5 XM6 80u/4u ng=8, source fingers at both ends
 MIRROR = (10.0, 15.0)   # XM7 XM8 20u/15u ng=2
 PCASCODE = (10.0, 2.0)  # XM9 XM10 10u/2u
 
@@ -567,8 +567,8 @@ def build(out_path):
     sides = {"fa": "dn", "fb": "dn", "vbnc": "dn", "VSSA": "dn", "v1": "up", "md": "up"}
     ncascode = centred(Row("ncascode", 4, 3),
                        [dummy(canvas, "nmosHV", NCASCODE, "VSSA", "dn"),
-                        mos(canvas, "nmosHV", NCASCODE, ["fa", "v1", "fa"], ["vbnc"] * 2, sides),
-                        mos(canvas, "nmosHV", NCASCODE, ["fb", "md", "fb"], ["vbnc"] * 2, sides),
+                        mos(canvas, "nmosHV", NCASCODE, ["fa", "v1"] * 4 + ["fa"], ["vbnc"] * 8, sides),
+                        mos(canvas, "nmosHV", NCASCODE, ["fb", "md"] * 4 + ["fb"], ["vbnc"] * 8, sides),
                         dummy(canvas, "nmosHV", NCASCODE, "VSSA", "dn")], centre)
     sides = {"v1": "dn", "md": "dn", "vbpc": "dn", "ma": "up", "mb": "up", "VDDA": "up"}
     pcascode = centred(Row("pcascode", 4, 4),
