@@ -252,5 +252,44 @@ The 39.3 µV left at ff_hot is the OTA's own. A probe deck at the same point
 taps and the gates, so the tap switches add nothing. The folded branches
 sit far apart, v1 at 0.86 V and md at 2.36 V, and fa and fb differ by
 11 mV, which points to the finite output resistance of the cascode branches.
-That part is not repaired yet, so ff_hot would still miss the row by about
-14 µV with a balanced ladder.
+The cascodes XM5 and XM6 were then 20u/1u. Their drains sit 1.5 V apart, so
+DIBL lowers XM6's Vgs against XM5's and moves fb above fa, and the sinks'
+output conductance (0.57 µS at ff_hot) turns the 5 to 11 mV into a current
+that the pair must cancel (about 3 nA, 15 µV over its 213 µS). A
+plain-deck sweep of the cascode and its replica in ls_bias at the same W/L
+of 20 (schematic, ff_hot, outside CI) gave -31, -25 and -22 µV at L = 2, 3
+and 4 µm with the balance strip in, while XM5's margin stayed near 100 mV.
+The cascodes are now 80u/4u, and the row reads 5.0, 7.2 and 21.6 µV at tt,
+ss_cold and ff_hot on the extracted core (`signoff sim
+signoff/ledgersense.toml sysoffset --corner tt,ss_cold,ff_hot`). About
+11 µV of the ff_hot figure is the balance strip at its low rppd corner
+against the fixed 1 kΩ source.
+
+## F18 Ladder match missed after the balance strip
+
+With the balance strip XRNB in ladder N, the ladder_match row read 0.334%
+against 0.1% (`signoff sim signoff/ledgersense.toml model --corner tt`). The
+model's ladder fixture (model/blocks/ladders.sp) drove REF from an ideal
+source, so ladder P lacked the 1 kΩ that the strip balances. The fixture now
+feeds REF through 1 kΩ from 1.2 V, and model/fit.py compares ladder P's
+fractions at that source with ladder N's. The cards keep ladder P's fractions
+at the REF pin, where the model places them. The row then read 0.0001%.
+
+## F19 Phase margin and headroom after the larger pair
+
+The pair at 200u/2.5u and 30 µA raised its gm from 118 to 198 µS, and with
+the 3 pF Miller capacitor the phase margin at ff_hot fell to 64.5° and 55.6°
+with the test bus on (stability bench, schematic). The Miller capacitor
+went to 4.5 pF and the lead capacitors from 0.49 to 0.73 pF, tuned on the
+redrawn core together: 0.49 pF left 67.7° and 61.8° at ff_hot, 0.86 pF gave
+81.9° and 74.7° but cost 13% of the gain-32 bandwidth at ss_cold, and
+0.73 pF with 4.5 pF gave 76.5° and 69.3° with 140.4 kHz (extracted core,
+stability and bandwidth benches).
+
+For XM5's headroom, widening the cascodes alone (W/L 5 to 20, replica in
+ls_bias too) gained only about 60 mV at ff_hot, because their Vdsat stops
+near 0.165 V in weak inversion at 125 C; the margin stayed at +21 mV. The
+driver XM11 went from W/L 40 to 24, which raises v1 by about 85 mV and gives
++105 mV (plain decks outside CI, schematic, gain 4 at +250 mV). The cost is
+XM11 in triode at OUT 0.25 V and ff_hot (Vds - Vdsat -99 mV, headroom
+bench), where the nonlinearity row still reads 0.0014% against 0.02%.
