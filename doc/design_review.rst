@@ -28,8 +28,9 @@ testbenches are not kept in the repository, so CI does not repeat them.
      - Gain 32: an input switch of about 130 Ω in series with the 9.1 kΩ input
        leg reads the gain 1.4% low, and more at high V_cm and when hot.
      - high
-     - Sn is 600u/0.45u (ng=30), at most 7.1 Ω at every corner (ls_tmux block run). The first
-       strip of each ladder is shortened by the typical 4 Ω. St is sized by
+     - Sn is 600u/0.45u (ng=30), at most 10 Ω with its gate at VSW, VDDA 3.0 V
+       and 125 C, and 2.6 Ω at tt (model card). The strips of each ladder's
+       gain-32 input group are shortened by the typical 4 Ω. St is sized by
        its leakage instead (case S2 below), because it carries only the 4 µA
        ladder current in test mode.
      - gain bench at every corner, with the gain swept over V_cm
@@ -38,8 +39,9 @@ testbenches are not kept in the repository, so CI does not repeat them.
      - Gain 32 offset: sinks near weak inversion with folding nodes at 0.2 V
        push the offset sigma to 1.02 mV.
      - high
-     - Pair n-well at VDDA, folding nodes near 0.5 V, sinks 30u/12u in
-       strong inversion, mirror 20u/15u (300 µm² a side).
+     - Pair n-well at VDDA, folding nodes near 0.5 V, pair 200u/2.5u
+       (500 µm² a side, R19), sinks 56u/16.8u in strong inversion, mirror
+       20u/15u (300 µm² a side).
      - offset bench, 30 samples at every corner; the pair's Vsd margin with
        its gates at -0.19 V (row pair_vsd_margin)
    * - R3
@@ -54,30 +56,33 @@ testbenches are not kept in the repository, so CI does not repeat them.
      - Gain 4, ff_hot: the 48 kΩ tap node with 0.6 to 0.7 pF gives a pole
        near 4 MHz and the phase margin falls to 52 to 59°.
      - medium
-     - R_T is 300 kΩ (33 units of 9.08 kΩ). Lead capacitors of 0.29 pF from
-       OUT to the (-) gate and REF to the (+) gate.
+     - R_T is 300 kΩ (33 units of 9.08 kΩ). Lead capacitors of 0.73 pF from
+       OUT to the (-) gate and REF to the (+) gate, tuned on the extracted
+       core (failures F9 and F19).
      - stability bench at every corner (row pm_g4)
    * - R5
      - Gain 4 with TBUS on: OUT sees 15 pF and the phase margin drops to
        about 42°.
      - medium
-     - Second stage sized for 15 pF (100 µA, gm near 0.7 mS), nulling
-       resistor placing the zero near the output pole.
+     - Second stage sized for 15 pF (100 µA, driver 24u/1u with gm near
+       0.55 mS at ss_cold), 4.5 pF Miller capacitor, nulling resistor placing
+       the zero near the output pole.
      - stability bench with the test bus on (row pm_g4_tbus)
    * - R6
      - VDDA at 3.6 V and INP at -0.45 V put 4.05 V across an input switch's
        gate oxide.
      - medium
-     - Every switch gate swings to VSW, a flipped-voltage-follower rail
-       0.45 to 0.61 V below VDDA, from ls_lshift.
+     - Every switch gate swings to VSW, a rail 0.46 to 0.62 V below VDDA
+       from ls_lshift. It is a copy of the reference current through two
+       rppd strips from VDDA, with no feedback loop (failures F8).
      - system bench prints the worst switch Vgs and Vgd, the halves of the
        T-switches included (row switch_oxide)
    * - R7
      - Gain 4, 125 C, V_cm -0.2 V: an unselected tap at -0.4 V leaks into
        the selected tap through a switch with its gate at 0 V.
      - medium
-     - Each tap switch is a T of two 1u/5u halves, and an off half holds its
-       gate on its own outer terminal. See failures F1 and F2.
+     - Each tap switch is a T of two 4u/2u halves (R15), and an off half
+       holds its gate on its own outer terminal. See failures F1 and F2.
      - leakage case in the gain bench (row gain_error_tap_leak)
    * - R8
      - RST_N mid-frame or a short frame switches Sn on and St off at once,
@@ -215,7 +220,8 @@ outside CI that are named in doc/failures.md.
        switch of W/L 0.1, which puts a pole near 450 kHz into the loop.
      - medium
      - Tap-switch halves are 4u/2u (W/L 2). The lead capacitors were tuned
-       again on the extracted core to 0.49 pF (failures F9).
+       again on the extracted core, to 0.49 pF (failures F9) and then to
+       0.73 pF with the larger pair (F19).
      - bw_g32 and pm_g4 on the extracted core
    * - R16
      - Four partial strips are off the 5 nm grid, which the rppd PCell draws
