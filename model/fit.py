@@ -14,6 +14,7 @@ $SIGNOFF_DIR/model_card.spice. Figures are printed as "name = value".
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -305,6 +306,26 @@ def fit_ota(folder, card, temp_c):
     return ota, idd
 
 
+LEAD_LINE = re.compile(r"^X\S+\s+(OUT\s+gn|REF\s+gp)\s+cap_cmim\s+(.*)$", re.M | re.I)
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9}
+
+
+def lead_size(text):
+    """(w, l) in m of the lead capacitors OUT to gn and REF to gp of a netlist."""
+    sizes = set()
+    for match in LEAD_LINE.finditer(text):
+        values = {}
+        for key, number, unit in re.findall(r"\b([wl])=([\d.]+(?:e-?\d+)?)([un]?)\b",
+                                            match.group(2), re.I):
+            values[key.lower()] = float(number) * SCALE[unit.lower()]
+        if set(values) != {"w", "l"}:
+            raise FitError(f"lead capacitor without w and l: {match.group(0)!r}")
+        sizes.add((round(values["w"], 12), round(values["l"], 12)))
+    if len(sizes) != 1 or len(LEAD_LINE.findall(text)) != 2:
+        raise FitError(f"expected two equal lead capacitors, found {sorted(sizes)}")
+    return sizes.pop()
+
+
 def fit_all(folder, header, netlist, temp_c, vddd):
     """Run the blocks, fit, and return the model card and its figures."""
     run_deck(folder, "ladders", block_body("ladders"), header, netlist)
@@ -312,6 +333,11 @@ def fit_all(folder, header, netlist, temp_c, vddd):
 
     run_deck(folder, "switches", block_body("switches"), header, netlist)
     card.update(fit_switches(read_records(folder / "switches.txt", "v_in")))
+
+    width, length = lead_size(pathlib.Path(netlist).read_text())
+    run_deck(folder, "lead", block_body("lead"), header, None,
+             {"lead_w": width, "lead_l": length})
+    card["c_lead"] = measure.need(measure.read_values(folder / "lead.txt"), "c_lead")[0]
 
     run_deck(folder, "bias", block_body("bias"), header, netlist)
     bias = measure.read_values(folder / "bias.txt")

@@ -171,3 +171,31 @@ def test_noise_below_ladders_fails():
     gain = np.ones_like(frequency)
     with pytest.raises(fit.FitError):
         fit.fit_noise(frequency, np.full(41, 10e-9), gain, (20e-9) ** 2)
+
+
+# --------------------------------------------------------------------------
+# Lead capacitors
+# --------------------------------------------------------------------------
+def test_lead_size_of_an_extracted_netlist():
+    text = ("X19 OUT gn cap_cmim l=22u w=21u\n"
+            "X7 tp4 VSSA VSSA rppd w=2u l=70u\n"
+            "X120 REF gp cap_cmim w=21u l=22u\n")
+    assert fit.lead_size(text) == (pytest.approx(21e-6), pytest.approx(22e-6))
+
+
+def test_lead_size_of_the_schematic():
+    text = (pathlib.Path(fit.ROOT) / "cells" / "ls_core.spice").read_text()
+    width, length = fit.lead_size(text)
+    assert width == pytest.approx(length)
+    assert 10e-6 < width < 40e-6
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "X19 OUT gn cap_cmim w=22u l=22u\n",
+    "X19 OUT gn cap_cmim w=22u l=22u\nX120 REF gp cap_cmim w=18u l=22u\n",
+    "X19 OUT gn cap_cmim w=22u\nX120 REF gp cap_cmim w=22u l=22u\n",
+])
+def test_lead_size_missing_or_unequal_fails(text):
+    with pytest.raises(fit.FitError):
+        fit.lead_size(text)

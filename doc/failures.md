@@ -293,3 +293,13 @@ driver XM11 went from W/L 40 to 24, which raises v1 by about 85 mV and gives
 +105 mV (plain decks outside CI, schematic, gain 4 at +250 mV). The cost is
 XM11 in triode at OUT 0.25 V and ff_hot (Vds - Vdsat -99 mV, headroom
 bench), where the nonlinearity row still reads 0.0014% against 0.02%.
+
+## F20 Model bandwidth off after the lead capacitors grew
+
+With the lead capacitors at 0.73 pF the model_bw_g32 row read 9.3 to 9.9%
+against 5% (`signoff sim signoff/ledgersense.toml model`, all three
+corners). The model took c_lead from its own default of 0.49 pF, the value
+the capacitors had when the model was fitted. model/fit.py now reads the lead
+capacitors' size from the netlist that it is given and measures one
+cap_cmim of that size at the corner (model/blocks/lead.sp), so the card
+follows the drawn core. The row then read 0.28 to 3.7%.
