@@ -47,7 +47,11 @@ print out_low out_zero out_high refs_low refs_zero refs_high in_low in_zero in_h
 
 * SHORT, then FORCE at two ATEST_IN levels, each read over the last 5 us
 * of its window
-tran 0.2u 300u 0 0.2u
+* Steps stay at or below 10 ns over the whole run. With 0.2 us, and with a
+* breakpoint every 25 ns for 5 us after each mode change, mismatch sample 1
+* at tt stopped with "timestep too small" as SHORT switched Sn off at 2 us
+* (doc/failures.md, F21).
+tran 10n 300u 0 10n
 meas tran ref_source avg v(refs) from=95u to=100u
 meas tran atest_short avg v(atest) from=95u to=100u
 meas tran atest_in_1 avg v(atest_in) from=195u to=200u

@@ -303,3 +303,14 @@ the capacitors had when the model was fitted. model/fit.py now reads the lead
 capacitors' size from the netlist that it is given and measures one
 cap_cmim of that size at the corner (model/blocks/lead.sp), so the card
 follows the drawn core. The row then read 0.28 to 3.7%.
+
+## F21 Test program bench stops as SHORT switches Sn off
+
+On the redrawn core, mismatch sample 1 of the testprog bench at tt stopped
+with "timestep too small, trouble with node inp" at 2.003 µs, while NORM_P
+fell and Sn_p turned off (`signoff sim signoff/ledgersense.toml testprog
+--corner tt,ss_cold,ff_hot`). The transient ran with a 0.2 µs step limit. A
+breakpoint every 25 ns for 5 µs after each mode change did not help, while a
+10 ns limit over the whole run reached every point, so the bench now steps at
+10 ns or less (the same run, 15 of 15 samples met both rows). The run takes
+about two minutes a sample instead of 20 s.
