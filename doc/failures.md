@@ -312,5 +312,5 @@ fell and Sn_p turned off (`signoff sim signoff/ledgersense.toml testprog
 --corner tt,ss_cold,ff_hot`). The transient ran with a 0.2 µs step limit. A
 breakpoint every 25 ns for 5 µs after each mode change did not help, while a
 10 ns limit over the whole run reached every point, so the bench now steps at
-10 ns or less (the same run, 15 of 15 samples met both rows). The run takes
-about two minutes a sample instead of 20 s.
+10 ns or less (the same run, 15 of 15 samples met both rows). A run now takes
+about two minutes of one core.
