@@ -243,15 +243,6 @@ def at_frequency(frequency, value, target):
 # --------------------------------------------------------------------------
 # Benches
 # --------------------------------------------------------------------------
-def bench_offset(folder, temp_c):
-    out, refs = need(read_values(folder / "offset_op.txt"), "out", "refs")
-    source, drain_p, drain_n, margin_refs = need(
-        read_values(folder / "offset_margin.txt"), "cs", "fa", "fb", "refs")
-    check_reference([refs, margin_refs], "offset")
-    return {"vos_mv": (out - refs) / GAIN_NOMINAL * 1e3,
-            "vsd_margin_mv": vsd_margin_mv(source, (drain_p, drain_n), temp_c)}
-
-
 def gains_by_common_mode(table, low, high):
     """Two-point gain at each common mode of a nested DC sweep.
 
@@ -292,23 +283,6 @@ def bench_gain(folder, temp_c):
             "gain_err_vcm_pct": worst(gain_error_pct(gain, 32.0)
                                       for gain in gains.values()),
             "gain_err_leak_g4_pct": gain_error_pct(leak[-0.2], 4.0)}
-
-
-def bench_cmrr(folder, temp_c):
-    low = read_table(folder / "cmrr_sweep_low.txt")
-    high = read_table(folder / "cmrr_sweep_high.txt")
-
-    def joined(name):
-        return np.concatenate([column(low, name), column(high, name)])
-
-    check_reference(joined("refs"), "cmrr sweep")
-    sweep = joined("v-sweep")
-    output = joined("out") - joined("refs")
-    margins = [vsd_margin_mv(source, (drain_p, drain_n), temp_c)
-               for source, drain_p, drain_n in zip(joined("cs"), joined("fa"),
-                                                   joined("fb"))]
-    return {"cmrr_db": cmrr_db(sweep, output, GAIN_NOMINAL),
-            "vsd_margin_mv": min(margins)}
 
 
 def loop_from(folder, state):
@@ -586,6 +560,188 @@ def bench_system(folder, temp_c):
 
 
 # --------------------------------------------------------------------------
+# Power-up, and the points that the part reaches from it
+# --------------------------------------------------------------------------
+SETTLE_BAND_V   = 1e-3
+STILL_V         = 1e-7
+SETTLE_WINDOW_S = 2e-6
+SETTLE_DRIFT_V  = 5e-6
+OUT_BOUND_V     = 0.15
+BIAS_DROP_MIN_V = 0.05
+VSW_DROP_V      = (0.4, 0.7)
+LATCH_MARGIN_V  = 0.2
+BIAS_DROP       = "v(xdut.xloop.xbias.nr)"
+STIMULUS        = ("v(vdda)", "v(vddd)", "v(inps)", "v(inns)")
+# shifter bits in port order, and whether each input is high at gain 32
+# in normal mode; a high input holds QBA low and y high
+SHIFTER_BITS = (("t4a", False), ("t8a", False), ("t16a", False), ("t32a", True),
+                ("npa", True), ("nna", True), ("tpa", False), ("tna", False),
+                ("tba", False))
+CMRR_LEVELS = tuple(round(-0.2 + 0.05 * step, 2) for step in range(15))
+
+
+def latch_nodes():
+    """(QBA column, y column, input high) of every shifter bit."""
+    return [(LOOP.format(qba), f"v(xdut.xloop.xshift.xb{bit}.y)", high)
+            for bit, (qba, high) in enumerate(SHIFTER_BITS)]
+
+
+def settle_time(time, out, final, start, band):
+    """Time from start until out stays within band of final, clamped at 0.
+
+    An output that is still outside the band at the last sample reads the
+    whole window after start, a lower bound that fails the row.
+    """
+    outside = np.nonzero(np.abs(out - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(out) - 1:
+        return max(0.0, float(time[-1]) - start)
+    return max(0.0, float(time[outside[-1] + 1]) - start)
+
+
+def gate_stress(table):
+    """Worst |Vgs| or |Vgd| over every switch, and the switch it was on."""
+    worst_value, worst_name = 0.0, None
+    for name, gate, terminals in switches():
+        for terminal in terminals:
+            value = float(np.max(np.abs(column(table, gate) - column(table, terminal))))
+            if value > worst_value:
+                worst_value, worst_name = value, name
+    return worst_value, worst_name
+
+
+def bench_powerup(folder, temp_c):
+    out_op, refs_op = need(read_values(folder / "powerup_op.txt"), "out", "refs")
+    check_reference(refs_op, "powerup operating point")
+    settle, count, stress = [], 0, 0.0
+    for tag in ("fast", "slow"):
+        ramp, stop = need(read_values(folder / f"powerup_{tag}_ramp.txt"),
+                          "ramp", "t_stop")
+        table = read_table(folder / f"powerup_{tag}.txt")
+        time = column(table, "time")
+        if time[-1] < stop * (1.0 - 1e-6):
+            raise MeasureError(f"{tag} ramp: the transient stopped at "
+                               f"{time[-1] * 1e6:.4g} us of {stop * 1e6:.4g} us")
+        check_reference(column(table, "v(refs)")[-1], f"{tag} ramp")
+        settle.append(settle_time(time, column(table, "v(out)"), out_op, ramp,
+                                  SETTLE_BAND_V))
+        for first, second in PAIRS:
+            found = overlaps(time, column(table, TMUX.format(first)),
+                             column(table, TMUX.format(second)), GATE_LOW)
+            for start, end in found:
+                print(f"powerup {tag}: {first} and {second} both above {GATE_LOW} V "
+                      f"from {start * 1e6:.4f} to {end * 1e6:.4f} us", file=sys.stderr)
+            count += len(found)
+        worst_here, name = gate_stress(table)
+        print(f"powerup {tag}: worst gate stress {worst_here:.3f} V on {name}",
+              file=sys.stderr)
+        stress = max(stress, worst_here)
+    return {"settle_us": max(settle) * 1e6, "overlaps": count,
+            "oxide_max_v": stress}
+
+
+def plateaus(table, least):
+    """(first, last) row of every stretch at least `least` long in which no
+    source of the stimulus moves."""
+    time = column(table, "time")
+    sources = np.array([column(table, name) for name in STIMULUS])
+    moved = np.any(np.abs(np.diff(sources, axis=1)) > STILL_V, axis=0)
+    found = []
+    first = 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or moved[index - 1]:
+            if time[index - 1] - time[first] >= least:
+                found.append((first, index - 1))
+            first = index
+    return found
+
+
+def plateau_point(table, first, last):
+    """Values at the end of one plateau, after checking that the output has
+    settled and that the point is the circuit's own."""
+    time = column(table, "time")
+    at = time[last]
+    where = f"plateau ending at {at * 1e6:.4g} us"
+    out = column(table, "v(out)")
+    window = (time >= at - SETTLE_WINDOW_S) & (np.arange(len(time)) <= last)
+    drift = float(np.max(np.abs(out[window] - out[last])))
+    if drift > SETTLE_DRIFT_V:
+        raise MeasureError(f"{where}: OUT moved {drift * 1e6:.3g} uV over the "
+                           f"last {SETTLE_WINDOW_S * 1e6:.3g} us, not settled")
+
+    def value(name):
+        return float(column(table, name)[last])
+
+    refs = value("v(refs)")
+    check_reference(refs, where)
+    vdda = value("v(vdda)")
+    common = value("v(inns)")
+    difference = value("v(inps)") - common
+    bias = value(BIAS_DROP)
+    if bias < BIAS_DROP_MIN_V:
+        raise MeasureError(f"{where}: bias resistor drop {bias * 1e3:.3g} mV, "
+                           "the bias is not running")
+    rail_drop = vdda - value(LOOP.format("vsw"))
+    if not VSW_DROP_V[0] <= rail_drop <= VSW_DROP_V[1]:
+        raise MeasureError(f"{where}: VSW {rail_drop:.3f} V below VDDA, "
+                           "not at its rail")
+    for qba, y, high in latch_nodes():
+        for name, wanted in ((qba, 0.0 if high else vdda), (y, vdda if high else 0.0)):
+            level = value(name)
+            if abs(level - wanted) > LATCH_MARGIN_V:
+                raise MeasureError(f"{where}: shifter latch node {name} at "
+                                   f"{level:.3f} V, {wanted:.3f} V expected")
+    expected = refs + GAIN_NOMINAL * difference
+    if abs(value("v(out)") - expected) > OUT_BOUND_V:
+        raise MeasureError(f"{where}: OUT at {value('v(out)'):.4f} V, "
+                           f"{expected:.4f} V expected")
+    return {"time": at, "common": common, "difference": difference,
+            "out": value("v(out)") - refs, "cs": value(CORE.format("cs")),
+            "fa": value(CORE.format("fa")), "fb": value(CORE.format("fb"))}
+
+
+def staircase(path):
+    """Every plateau of a staircase run, each checked."""
+    table = read_table(path)
+    points = [plateau_point(table, first, last)
+              for first, last in plateaus(table, SETTLE_WINDOW_S)]
+    if not points:
+        raise MeasureError(f"{path}: no plateau")
+    return points
+
+
+def points_at(points, common, difference):
+    found = [point for point in points
+             if abs(point["common"] - common) < 1e-6
+             and abs(point["difference"] - difference) < 1e-6]
+    if not found:
+        raise MeasureError(f"no plateau at V_cm {common} V, input {difference} V")
+    return found
+
+
+def bench_offset(folder, temp_c):
+    points = staircase(folder / "offset_stair.txt")
+    zero = points_at(points, 0.0, 0.0)[0]
+    low = points_at(points, -0.2, -0.031)[-1]
+    return {"vos_mv": zero["out"] / GAIN_NOMINAL * 1e3,
+            "vsd_margin_mv": vsd_margin_mv(low["cs"], (low["fa"], low["fb"]), temp_c)}
+
+
+def bench_cmrr(folder, temp_c):
+    points = staircase(folder / "cmrr_stair.txt")
+    for level in CMRR_LEVELS:
+        points_at(points, level, 0.0)
+    points = [point for point in points if abs(point["difference"]) < 1e-6]
+    sweep = np.array([point["common"] for point in points])
+    output = np.array([point["out"] for point in points])
+    margins = [vsd_margin_mv(point["cs"], (point["fa"], point["fb"]), temp_c)
+               for point in points]
+    return {"cmrr_db": cmrr_db(sweep, output, GAIN_NOMINAL),
+            "vsd_margin_mv": min(margins)}
+
+
+# --------------------------------------------------------------------------
 # Operating points
 # --------------------------------------------------------------------------
 FALLBACK_NOTE = "Transient op started"
@@ -639,6 +795,7 @@ BENCHES = {
     "supply": bench_supply,
     "noise": bench_noise,
     "startup": bench_startup,
+    "powerup": bench_powerup,
     "system": bench_system,
 }
 

@@ -107,41 +107,6 @@ def test_cmrr_without_change_fails():
         measure.cmrr_db(np.linspace(0, 1, 5), np.ones(5), 32.0)
 
 
-def write_sweep(path, levels, outputs):
-    lines = ["v-sweep out refs cs fa fb"]
-    lines += [f"{level} {out} 1.2 1.4 0.5 0.5" for level, out in zip(levels, outputs)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_cmrr_bench_joins_both_halves(tmp_path):
-    # 1 mV at the output only on the high half: 20 log10(32 * 0.7 / 1e-3)
-    write_sweep(tmp_path / "cmrr_sweep_low.txt", [0.0, -0.1, -0.2], [1.2, 1.2, 1.2])
-    write_sweep(tmp_path / "cmrr_sweep_high.txt", [0.0, 0.25, 0.5], [1.2, 1.2005, 1.201])
-    figures = measure.bench_cmrr(tmp_path, 27.0)
-    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(32 * 0.7 / 1e-3))
-
-
-def test_cmrr_bench_rows_of_zeros_fail(tmp_path):
-    write_sweep(tmp_path / "cmrr_sweep_low.txt", [0.0, -0.1, -0.2], [1.2, 1.2, 1.2])
-    (tmp_path / "cmrr_sweep_high.txt").write_text(
-        "v-sweep out refs cs fa fb\n0 1.2 1.2 1.4 0.5 0.5\n0.25 0 0 0 0 0\n0.5 0 0 0 0 0\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_cmrr(tmp_path, 27.0)
-
-
-def test_offset_unsolved_margin_point_fails(tmp_path):
-    (tmp_path / "offset_op.txt").write_text("out = 1.168\nrefs = 1.2\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 0\nfa = 0\nfb = 0\nrefs = 0\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_offset(tmp_path, 27.0)
-
-
-def test_cmrr_bench_without_low_half_fails(tmp_path):
-    write_sweep(tmp_path / "cmrr_sweep_high.txt", [0.0, 0.25, 0.5], [1.2, 1.2005, 1.201])
-    with pytest.raises(measure.MeasureError):
-        measure.bench_cmrr(tmp_path, 27.0)
-
-
 @pytest.mark.parametrize("drains", [(0.45, 0.5), (0.5, 0.45)])
 def test_pair_margin_takes_the_worse_side(drains):
     margin = measure.vsd_margin_mv(0.8, drains, 27.0)
@@ -260,13 +225,6 @@ def test_value_at_frequency_log_interpolated():
         measure.at_frequency(frequency, value, 1e6)
 
 
-def test_offset_is_signed_and_input_referred(tmp_path):
-    (tmp_path / "offset_op.txt").write_text("out = 1.168\nrefs = 1.2\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
-    figures = measure.bench_offset(tmp_path, 27.0)
-    assert figures["vos_mv"] == pytest.approx(-1.0)
-
-
 def test_testmode_difference_is_a_magnitude(tmp_path):
     (tmp_path / "testmode_normal.txt").write_text("out = 1.2032\nrefs = 1.2\n")
     (tmp_path / "testmode_short.txt").write_text("atest = 1.1872\nrefs = 1.2\n")
@@ -375,16 +333,16 @@ def test_main_without_folder_fails(monkeypatch, capsys):
 
 
 def test_main_with_garbled_input_fails(tmp_path, monkeypatch):
-    (tmp_path / "offset_op.txt").write_text("out = 1.2\nthis line is garbled\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
+    offset_case(tmp_path, CLEAN_LOG)
+    lines = (tmp_path / "offset_stair.txt").read_text().splitlines()
+    lines[400] = lines[400].replace("e-", "x-", 1)
+    (tmp_path / "offset_stair.txt").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "offset", str(tmp_path)]) == 1
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "offset_op.txt").write_text("out = 1.2096\nrefs = 1.2\n")
-    (tmp_path / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
-    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    offset_case(tmp_path, CLEAN_LOG, offset_mv=0.3)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "offset", str(tmp_path)]) == 0
     assert "vos_mv = 0.3" in capsys.readouterr().out
@@ -400,9 +358,9 @@ FALLBACK_LOG = ("Warning: source stepping failed\n"
                 "Note: Transient op finished successfully\n")
 
 
-def offset_case(folder, log):
-    (folder / "offset_op.txt").write_text("out = 1.19\nrefs = 1.2\n")
-    (folder / "offset_margin.txt").write_text("cs = 1.4\nfa = 0.5\nfb = 0.5\nrefs = 1.2\n")
+def offset_case(folder, log, offset_mv=-0.3):
+    table = stair_table(OFFSET_STEPS, lambda common, difference: offset_mv * 0.032)
+    write_table(folder / "offset_stair.txt", table)
     if log is not None:
         (folder / "run.log").write_text(log)
 
@@ -728,3 +686,330 @@ def test_nonlin_garbled_sweep_fails(tmp_path, monkeypatch):
                                             "0.01 1.52 1.2 0.0x1 0\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["measure.py", "nonlin", str(tmp_path)]) == 1
+
+
+# --------------------------------------------------------------------------
+# Staircase runs reached by power-up
+# --------------------------------------------------------------------------
+RAMP_END = 10e-6
+OFFSET_STEPS = [(30e-6, 0.0, 0.0), (55e-6, -0.2, -0.031)]
+CMRR_STEPS = ([(30e-6, 0.0, 0.0), (48e-6, -0.2, 0.0)]
+              + [(48e-6 + 9e-6 * step, round(-0.2 + 0.05 * step, 2), 0.0)
+                 for step in range(1, 15)])
+
+
+def stair_table(steps, settled, tau=1e-6, kick=3e-4, vdd=3.3):
+    """A staircase run as the decks write it.
+
+    The supplies ramp to 10 us; each step then moves its sources over 1 us
+    and holds them to its end. OUT less REF approaches settled(common,
+    difference) with time constant tau from a kick after every move.
+    """
+    time = np.arange(0.0, steps[-1][0] + 1e-9, 50e-9)
+    vdda = vdd * np.minimum(time / RAMP_END, 1.0)
+    common = np.full_like(time, steps[0][1])
+    difference = np.full_like(time, steps[0][2])
+    target = np.full_like(time, settled(steps[0][1], steps[0][2]))
+    since = time - RAMP_END
+    for (start, old_common, old_difference), (end, new_common, new_difference) in zip(
+            steps, steps[1:]):
+        share = np.clip((time - start) / 1e-6, 0.0, 1.0)
+        after = time > start
+        common[after] = (old_common + share * (new_common - old_common))[after]
+        difference[after] = (old_difference
+                             + share * (new_difference - old_difference))[after]
+        target[after] = settled(new_common, new_difference)
+        since[after] = (time - start - 1e-6)[after]
+    tail = kick * np.exp(-np.maximum(since, 0.0) / tau)
+    table = {"time": time,
+             "v(out)": np.where(since < 0.0, 0.5 * vdda,
+                                1.2 + 32.0 * difference + target + tail),
+             "v(refs)": np.full_like(time, 1.2),
+             "v(inps)": common + difference, "v(inns)": common,
+             "v(vdda)": vdda, "v(vddd)": vdda * 1.2 / vdd,
+             measure.LOOP.format("vsw"): vdda - 0.55,
+             measure.BIAS_DROP: np.where(since < 0.0, 0.0, 0.15),
+             measure.CORE.format("cs"): np.full_like(time, 1.4),
+             measure.CORE.format("fa"): np.full_like(time, 0.5),
+             measure.CORE.format("fb"): np.full_like(time, 0.5)}
+    for qba, y, high in measure.latch_nodes():
+        table[qba] = np.zeros_like(time) if high else vdda.copy()
+        table[y] = vdda.copy() if high else np.zeros_like(time)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def offset_table(offset_mv=0.5, **options):
+    return stair_table(OFFSET_STEPS, lambda common, difference: offset_mv * 0.032,
+                       **options)
+
+
+@pytest.mark.parametrize("offset_mv", [0.5, -0.25])
+def test_offset_is_signed_and_input_referred(tmp_path, offset_mv):
+    write_table(tmp_path / "offset_stair.txt", offset_table(offset_mv))
+    figures = measure.bench_offset(tmp_path, 27.0)
+    assert figures["vos_mv"] == pytest.approx(offset_mv, abs=1e-5)
+
+
+@pytest.mark.parametrize("drains", [(0.5, 0.45), (0.45, 0.5)])
+def test_offset_margin_from_the_low_plateau_worse_side(tmp_path, drains):
+    table = offset_table()
+    low = table["time"] > 40e-6
+    table[measure.CORE.format("fa")][low] = drains[0]
+    table[measure.CORE.format("fb")][low] = drains[1]
+    write_table(tmp_path / "offset_stair.txt", table)
+    expected = (1.4 - 0.5 - 4 * 0.0258649 - 0.05) * 1e3
+    figures = measure.bench_offset(tmp_path, 27.0)
+    assert figures["vsd_margin_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_plateaus_start_after_the_ramp():
+    table = offset_table()
+    found = measure.plateaus(table, 2e-6)
+    times = [(table["time"][first], table["time"][last]) for first, last in found]
+    assert times == [pytest.approx((10e-6, 30e-6)), pytest.approx((31e-6, 55e-6))]
+
+
+def fault_cases():
+    def bias_off(table):
+        table[measure.BIAS_DROP][table["time"] > 20e-6] = 1e-4
+
+    def latch_flipped(bit):
+        def flip(table):
+            qba, y, _ = measure.latch_nodes()[bit]
+            table[qba], table[y] = table[y].copy(), table[qba].copy()
+        return flip
+
+    def out_railed(table):
+        table["v(out)"][table["time"] > 45e-6] = 3.25
+
+    def rail_low(table):
+        table[measure.LOOP.format("vsw")][:] = table["v(vdda)"] - 1.6
+
+    def ref_unsolved(table):
+        table["v(refs)"][-1] = 0.0
+
+    return [("bias off", bias_off, {}, "bias is not running"),
+            ("TEST_P latch flipped", latch_flipped(6), {}, "latch node"),
+            ("NORM_P latch flipped", latch_flipped(4), {}, "latch node"),
+            ("OUT railed", out_railed, {}, "OUT at"),
+            ("VSW off its rail", rail_low, {}, "not at its rail"),
+            ("REF unsolved", ref_unsolved, {}, "REF source"),
+            ("unsettled", None, {"tau": 4e-6, "kick": 3e-3}, "not settled")]
+
+
+@pytest.mark.parametrize("label, fault, options, message", fault_cases(),
+                         ids=[case[0] for case in fault_cases()])
+def test_offset_point_not_the_circuits_own_fails(tmp_path, label, fault, options, message):
+    table = offset_table(**options)
+    if fault is not None:
+        fault(table)
+    write_table(tmp_path / "offset_stair.txt", table)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.bench_offset(tmp_path, 27.0)
+
+
+def test_clean_staircase_passes_the_same_checks(tmp_path):
+    write_table(tmp_path / "offset_stair.txt", offset_table())
+    assert measure.bench_offset(tmp_path, 27.0)["vos_mv"] == pytest.approx(0.5, abs=1e-5)
+
+
+def test_settle_drift_limit_is_five_microvolts():
+    table = offset_table(kick=0.0)
+    last = len(table["time"]) - 1
+    table["v(out)"][last - 10:last] += 6e-6
+    found = measure.plateaus(table, 2e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.plateau_point(table, *found[-1])
+    table["v(out)"][last - 10:last] -= 2e-6
+    measure.plateau_point(table, *found[-1])
+
+
+def test_offset_without_the_margin_plateau_fails(tmp_path):
+    write_table(tmp_path / "offset_stair.txt", stair_table(
+        OFFSET_STEPS[:1], lambda common, difference: 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_offset(tmp_path, 27.0)
+
+
+def test_staircase_case_files_fail():
+    for name in ("stair_garbled.txt", "stair_ragged.txt"):
+        with pytest.raises(measure.MeasureError):
+            measure.staircase(CASES / name)
+
+
+def test_staircase_missing_column_fails(tmp_path):
+    table = offset_table()
+    del table[measure.BIAS_DROP]
+    write_table(tmp_path / "offset_stair.txt", table)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_offset(tmp_path, 27.0)
+
+
+def test_cmrr_staircase_known_answer(tmp_path):
+    # 60 dB at gain 32: 32 mV of output for each volt of common mode
+    write_table(tmp_path / "cmrr_stair.txt",
+                stair_table(CMRR_STEPS, lambda common, difference: 0.032 * common))
+    figures = measure.bench_cmrr(tmp_path, 27.0)
+    assert figures["cmrr_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_cmrr_staircase_reads_a_bow_from_every_plateau(tmp_path):
+    write_table(tmp_path / "cmrr_stair.txt", stair_table(
+        CMRR_STEPS, lambda common, difference: 0.002 * (common - 0.15) ** 2))
+    swing = 0.002 * (0.35 ** 2 - 0.0)
+    expected = 20 * math.log10(32.0 * 0.7 / swing)
+    assert measure.bench_cmrr(tmp_path, 27.0)["cmrr_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("at", [25e-6, 150e-6])
+def test_cmrr_margin_is_the_worst_plateau(tmp_path, at):
+    table = stair_table(CMRR_STEPS, lambda common, difference: 0.0)
+    table[measure.CORE.format("fb")][table["time"] > at] = 0.6
+    table[measure.CORE.format("fb")][table["time"] > at + 10e-6] = 0.5
+    write_table(tmp_path / "cmrr_stair.txt", table)
+    expected = (1.4 - 0.6 - 4 * 0.0258649 - 0.05) * 1e3
+    assert measure.bench_cmrr(tmp_path, 27.0)["vsd_margin_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_cmrr_missing_level_fails(tmp_path):
+    write_table(tmp_path / "cmrr_stair.txt", stair_table(
+        CMRR_STEPS[:-1], lambda common, difference: 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_cmrr(tmp_path, 27.0)
+
+
+def test_cmrr_unsettled_plateau_fails(tmp_path):
+    table = stair_table(CMRR_STEPS, lambda common, difference: 0.0)
+    late = table["time"] > 150e-6
+    table["v(out)"][late] += 5e-5 * (table["time"][late] - 150e-6) / 1e-5
+    write_table(tmp_path / "cmrr_stair.txt", table)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.bench_cmrr(tmp_path, 27.0)
+
+
+# --------------------------------------------------------------------------
+# Power-up
+# --------------------------------------------------------------------------
+def test_settle_time_known_answer():
+    time = np.linspace(0.0, 50e-6, 5001)
+    out = np.where(time < 17e-6, 1.5, 1.1954)
+    assert measure.settle_time(time, out, 1.1954, 10e-6, 1e-3) == pytest.approx(7e-6)
+
+
+def test_settle_time_inside_the_band_reads_zero():
+    time = np.linspace(0.0, 50e-6, 501)
+    out = 1.1954 + 0.9e-3 * np.sin(time / 1e-6)
+    assert measure.settle_time(time, out, 1.1954, 10e-6, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("final", [1.1954 + 2e-3, 1.1954 - 2e-3])
+def test_settle_time_never_settled_reads_the_window(final):
+    time = np.linspace(0.0, 50e-6, 501)
+    out = np.full_like(time, final)
+    assert measure.settle_time(time, out, 1.1954, 10e-6, 1e-3) == pytest.approx(40e-6)
+
+
+def powerup_case(folder, tag, ramp, reach, overlap=False, spike=0.0, stop=None):
+    stop = ramp + 40e-6 if stop is None else stop
+    time = np.concatenate([np.linspace(0.0, ramp, 201), ramp + np.linspace(0.0, 40e-6, 801)[1:]])
+    time = time[time <= stop]
+    table = {"time": time}
+    for _, gate, terminals in measure.switches():
+        table[gate] = np.zeros_like(time)
+        for terminal in terminals:
+            table[terminal] = np.zeros_like(time)
+    table["v(out)"] = np.where(time < ramp + reach, 0.6, 1.1954)
+    table["v(refs)"] = np.full_like(time, 1.2)
+    for first, second in measure.PAIRS:
+        table[measure.TMUX.format(first)] = np.zeros_like(time)
+        table[measure.TMUX.format(second)] = np.zeros_like(time)
+    table[measure.TMUX.format("gsn_p")] = np.where(time > 0.5 * ramp, 2.7, 0.0)
+    if overlap:
+        window = (time > 0.2 * ramp) & (time < 0.3 * ramp)
+        table[measure.TMUX.format("gst_n")][window] = 0.5
+        table[measure.TMUX.format("gsn_n")][window] = 0.5
+    if spike:
+        table["v(inp)"][-5] = -spike
+    write_table(folder / f"powerup_{tag}.txt", table)
+    (folder / f"powerup_{tag}_ramp.txt").write_text(f"ramp = {ramp}\nt_stop = {ramp + 40e-6}\n")
+
+
+def powerup_folder(folder, fast=None, slow=None):
+    (folder / "powerup_op.txt").write_text("out = 1.1954\nrefs = 1.2\n")
+    powerup_case(folder, "fast", 10e-6, **(fast or {"reach": 3e-6}))
+    powerup_case(folder, "slow", 1e-3, **(slow or {"reach": 3e-6}))
+
+
+@pytest.mark.parametrize("reaches", [(3e-6, 8e-6), (8e-6, 3e-6)])
+def test_powerup_settle_worst_of_both_ramps(tmp_path, reaches):
+    powerup_folder(tmp_path, {"reach": reaches[0]}, {"reach": reaches[1]})
+    figures = measure.bench_powerup(tmp_path, 27.0)
+    assert figures["settle_us"] == pytest.approx(8.0, abs=0.06)
+    assert figures["overlaps"] == 0
+    assert figures["oxide_max_v"] == pytest.approx(2.7)
+
+
+@pytest.mark.parametrize("tags", [("fast",), ("slow",), ("fast", "slow")])
+def test_powerup_counts_overlaps_on_each_ramp(tmp_path, tags):
+    options = {tag: {"reach": 3e-6, "overlap": tag in tags} for tag in ("fast", "slow")}
+    powerup_folder(tmp_path, options["fast"], options["slow"])
+    assert measure.bench_powerup(tmp_path, 27.0)["overlaps"] == len(tags)
+
+
+@pytest.mark.parametrize("tag", ["fast", "slow"])
+def test_powerup_gate_stress_on_either_ramp(tmp_path, tag):
+    options = {name: {"reach": 3e-6, "spike": 1.0 if name == tag else 0.0}
+               for name in ("fast", "slow")}
+    powerup_folder(tmp_path, options["fast"], options["slow"])
+    assert measure.bench_powerup(tmp_path, 27.0)["oxide_max_v"] == pytest.approx(3.7)
+
+
+def test_powerup_stopped_transient_fails(tmp_path):
+    powerup_folder(tmp_path, slow={"reach": 3e-6, "stop": 1.02e-3})
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.bench_powerup(tmp_path, 27.0)
+
+
+def test_powerup_unsolved_reference_fails(tmp_path):
+    powerup_folder(tmp_path)
+    (tmp_path / "powerup_op.txt").write_text("out = 0\nrefs = 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(tmp_path, 27.0)
+
+
+def test_powerup_missing_ramp_fails(tmp_path):
+    powerup_folder(tmp_path)
+    (tmp_path / "powerup_slow.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(tmp_path, 27.0)
+
+
+def test_powerup_garbled_table_fails(tmp_path, monkeypatch):
+    powerup_folder(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    lines = (tmp_path / "powerup_fast.txt").read_text().splitlines()
+    lines[300] = lines[300][:40]
+    (tmp_path / "powerup_fast.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "powerup", str(tmp_path)]) == 1
+
+
+def test_powerup_prints_its_figures(tmp_path, monkeypatch, capsys):
+    powerup_folder(tmp_path, {"reach": 6e-6}, {"reach": 2e-6})
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "powerup", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "settle_us = 6" in printed and "overlaps = 0" in printed
+
+
+def test_cmrr_missing_staircase_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_cmrr(tmp_path, 27.0)

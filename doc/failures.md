@@ -234,3 +234,69 @@ first weighed every frequency by its power, so the flicker decades set the
 fit and the white density came out negative; it now fits the relative error.
 Each failed loudly (a rail, an ngspice error, a negative density) and none
 reached a card.
+
+## F17 Supply ramp stops where the shifter latches resolve
+
+A deck of the whole circuit with VDDA and VDDD ramped together from 0 V in
+10 us (gain 32, normal mode, zero input) and a 100 ns step limit stopped
+with "timestep too small, trouble with node inp" at 4.62 us at tt (VDDA
+1.53 V, VDDD 0.55 V) and at 6.39 us at ss_cold (VDDA 1.92 V, VDDD 0.69 V).
+Mismatch samples 5 and 8 at ss_cold, whose fresh operating points fail
+(F8), stopped at 6.36 and 6.48 us. ff_hot ran through. In the last steps
+before every stop the fastest nodes are the latch nodes y of the TEST_P and
+TEST_N shifter bits, falling at 3 to 4 V/us. While VDDD is below the
+threshold of the input NMOS xmdc, nothing pulls either side of these two
+latches down, both follow VDDA through the latch PMOS, and the bits stand
+in the state of a high input. Once VDDD turns xmdc on, y falls and the latch
+flips in about 50 ns. At ss_cold the start-up node kick of ls_bias moves at
+1.7 V/us in the same steps. At tt the bias has not started yet (it starts
+near VDDA 2 V), VSW follows VDDA smoothly, and the tmux drives move only
+after the latches.
+
+With VDDD at its final value from the start, no latch resolves on the ramp
+and the tt run completes with 100 ns steps. With the trapezoidal method the
+tt run stops earlier, at 3.68 us, where the latches of the SEL4, SEL8, SEL16
+and TBUS bits resolve. The limit follows the flip and not the ramp rate: on
+a 1 ms ramp at tt, limits of 100 and 250 ns stop at 452 us (VDDD 0.54 V)
+and 2.5 us stops at 214 us, while 25 ns runs through.
+
+A limit of 20 ns is not enough either. The offset and cmrr benches built on
+such a ramp stopped in 3 of 100 mismatch samples at ss_cold (samples 14, 36
+and 63, `signoff sim signoff/ledgersense.toml offset cmrr --corner ss_cold
+--samples 100 --schematic`): sample 14 at 4.96 us where the St_p drive
+inverter switches, samples 36 and 63 at 6.53 us where the TEST_N latch
+flips while kick moves. With 10 ns all three ran through. With 10 ns steps
+on the ramp only and 100 ns after it, sample 14 stopped at 10.97 us, where
+the folding nodes fa and fb come down at 1.2 V/us as the loop recovers from
+its late bias. The offset and cmrr benches therefore hold their steps at or
+below 10 ns with a breakpoint every 25 ns until 30 us, when the part has
+settled, and the powerup bench limits its steps to 10 ns on both ramps.
+These runs are plain decks of the benches with the limit or the sources
+changed, at the corner's nominal models or the samples' own seeds, outside
+CI.
+
+Until the flip, the TEST_P and TEST_N bits request St on. The powerup bench
+shows St_p driven to VSW from 4.1 to 4.7 us on the 10 us ramp at tt, and
+from 215 to 452 us on the 1 ms ramp (311 to 639 us at ss_cold), while the
+interlock holds Sn off. ATEST_IN then reaches both ladders through St for
+that time.
+
+## F18 Sn gate and St drive above 0.3 V together at low VDDA (open)
+
+The powerup bench counts one overlap at tt and two at ss_cold, none at
+ff_hot (`signoff sim signoff/ledgersense.toml powerup --schematic`). At tt
+the Sn_p gate and the St_p drive both stand above 0.3 V from 1.98 to 2.35 us
+of the 10 us ramp. At ss_cold they do so from 2.22 to 3.17 us of the 10 us
+ramp and from 181 to 212 us of the 1 ms ramp. VDDA is between 0.54 and 0.95
+V and VSW between 0.52 and 0.79 V there, and both nodes sit at 0.30 to 0.45
+V, where no transistor of the two drivers is on. Neither switch conducts.
+Half A of St_p keeps its gate at 0.04 V, half B has 0.36 V on its gate
+against LP at 1.18 to 1.2 V, and the Sn_p gate is a subthreshold 0.3 to 0.45
+V above INP. With the REF source ramped with the supplies instead of
+standing at 1.2 V from the start, no overlap is counted at tt or ss_cold
+(plain decks of benches/powerup.sp, outside CI). The Sn_p gate already
+stands at 0.31 V at 1 us of the tt ramp, above VSW, so the lift comes from
+LP, which REF holds near 1.2 V through ladder P while nothing drives the
+gates. The bench keeps REF at 1.2 V from the start, the harder case, so the
+powerup_overlaps row fails at tt and ss_cold until the drivers hold their
+outputs low at low VDDA.
