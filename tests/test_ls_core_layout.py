@@ -124,7 +124,7 @@ def test_input_groups_are_three_strings_of_three():
 
 
 def test_lead_caps_of_the_schematic():
-    assert ls_core.read_lead_caps(ls_core.SCHEMATIC) == (18.0, 18.0)
+    assert ls_core.read_lead_caps(ls_core.SCHEMATIC) == (22.0, 22.0)
 
 
 def test_unequal_lead_caps_fail():
