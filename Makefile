@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise system
+BENCHES := op offset gain cmrr stability bandwidth testmode stleak nonlin supply startup noise headroom sysoffset powerup system
 
 .PHONY: all rtl gds model model-cards linearity spectra calibration plots kit-rules run crossings test unit generated signoff clean
 
