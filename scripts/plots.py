@@ -105,12 +105,9 @@ def cmrr_common_mode(spec):
     figure, axes = plt.subplots()
     runs = [run for run in sample_runs(spec, "cmrr") if run.name.startswith("tt_")][:10]
     for run in runs:
-        points = []
-        for name in ("cmrr_sweep_low.txt", "cmrr_sweep_high.txt"):
-            table = measure.read_table(run / name)
-            points += zip(measure.column(table, "v-sweep"),
-                          measure.column(table, "out") - measure.column(table, "refs"))
-        points.sort()
+        points = sorted((point["common"], point["out"])
+                        for point in measure.staircase(run / "cmrr_stair.txt")
+                        if abs(point["difference"]) < 1e-6)
         common = np.array([point[0] for point in points])
         output = np.array([point[1] for point in points])
         input_referred = (output - np.interp(0.0, common, output)) / 32.0
