@@ -144,6 +144,39 @@ and the VSW rail into the shifter outputs, and no single block or setting
 removes it. The cause is not found yet, and the sample stays a pending
 item of both rows.
 
+Because every setting moved the failure to other samples, it was then
+counted as a rate on a population: the oppoint bench, one fresh operating
+point at gain 32 and V_cm 0 V with the extracted core, 300 seeded samples
+at each corner (`signoff sim signoff/ledgersense.toml oppoint --corner C
+--samples 300`, outside CI). The table below gives the runs whose point was
+found without the transient fallback, before the changes of R19, R20 and
+R24 and after the last cell change (the 80u/4u cascodes, 0.73 pF lead
+capacitors and 4.5 pF Miller capacitor on the redrawn core).
+
+| Circuit | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Landed core (pair 100u/2.5u, single input strips) | 300 of 300 | 290 of 300 | 300 of 300 |
+| Present core | 300 of 300 | 300 of 300 | 300 of 300 |
+
+The ten failures before were samples 25, 43, 70, 73, 95, 161, 178 and 245
+(found only by the fallback) and 88 and 284 (stopped with "timestep too
+small"). None in 300 bounds the present rate below 1% at 95% confidence; it
+is not a proof that no sample fails, and every cell change redraws the
+samples. The mismatch draws of every MOS device (delvto and factuo, 564
+draws a sample, printed with ngspice's @device[parameter] on each sample's
+own deck) were compared between the ten failing samples and the rest at
+ss_cold. The largest mean of the failing samples' draws was 3.4 sigma of
+that mean, for the pull-up of a tap driver, about what the largest of 564
+independent draws reaches by chance, so no single device separates them.
+
+The offset and cmrr benches no longer ask for a fresh operating point. They
+reach their points from 0 V by a supply ramp with the controller lines
+static, read each level once the output has settled, and check that the
+point is the circuit's own (F22 and README section 3). The same 300-sample
+runs give the offset sigma from their points: 0.353, 0.349 and 0.354 mV at
+tt, ss_cold and ff_hot (95% upper bounds 0.384, 0.379 and 0.385 mV), against
+0.596, 0.590 and 0.595 mV before (290 samples at ss_cold).
+
 ## F9 Lead capacitors undersized on the extracted core
 
 With the tap-switch halves at 4u/2u and the core extracted, the 0.29 pF lead
