@@ -13,9 +13,11 @@ VDDD  vddd  0 dc {vddd} pwl(0 0 {tramp} {vddd})
 RINP  inps  inp  1
 RINN  inns  inn  1
 
-* REF from 1.2 V through 1 kohm, ATEST_IN at 0 V through 100 ohm
+* REF from 1.2 V through rref, 1 kohm unless a run sets it; ATEST_IN at
+* 0 V through 100 ohm
+.param rref=1k
 VREF  refs  0 1.2
-RREF  refs  ref  1k
+RREF  refs  ref  {rref}
 VATI  atis  0 0
 RATI  atis  atest_in 100
 
