@@ -6,15 +6,24 @@
 
 Also writes layout/ls_core.png.
 """
+import atexit
 import os
 import pathlib
 import re
+import shutil
 import struct
 import sys
+import tempfile
 import zlib
 
 KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The PCell library writes and deletes fixed file names in the temporary
+# folder as it loads, so two layouts built at once (the fault builds run in
+# parallel) delete each other's files. Each process gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ls_core_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev

@@ -214,10 +214,13 @@ model of each corner (`make linearity`).
 ## 6 Layout
 
 ls_core is drawn by layout/ls_core.py with the kit's PCells. The input pair
-and its tail sit in common centroid, the two ladders interleave strip by
-strip with a dummy at each end of both rows, and the eight Kelvin tap
+(20 fingers a side) and its tail sit in common centroid, the sinks are
+interleaved ABBA, and the two ladders interleave strip by strip in one row
+with two dummies at each end. Each ladder's gain-32 input resistor is a
+3 x 3 group of unit strips about the row's centre, and ladder N's balance
+strip sits at the OUT end beside a dummy of its size. The eight Kelvin tap
 switches with their drivers sit beside the taps. `signoff run
-signoff/ls_core.toml` passes DRC and LVS on it, and its area is 52,428 µm²
+signoff/ls_core.toml` passes DRC and LVS on it, and its area is 66,911 µm²
 (ls_core.area_um2 of that run). `make kit-rules` finds every N+ area outside
 a well within 14.7 µm of a substrate tie (LU.b allows 20 µm) and no spacing
 violation beside wide lines.
@@ -352,19 +355,17 @@ an offset of up to ± 1 mV added and a gain shifted by ± 0.5%
 ## 9 Application notes
 
 **REF source.** Ladder P runs from INP to REF, so REF sinks the ladder's
-current, V(REF)/R_T (4.0 µA at 1.2 V with the tt R_T of section 7, from the
-ladders-alone run of `make model-cards`). Through a source resistance
-R_src this shifts the output by -R_src V(REF)/R_T, a systematic offset of
--4.0 mV at the output with the 1 kΩ source of the characterization (-125 µV
-input-referred at gain 32, -1.0 mV at gain 4). It also makes the two ladders
-unequal: the gain rises by about R_src/(2 G R_T) relative (0.005% at gain 32)
-and a common-mode change reaches the output as R_src/R_T of itself, which
-caps the CMRR at 20 log(G R_T/R_src), 79.6 dB at gain 32 with 1 kΩ. A REF
-source of a few ohms, or a buffer, removes all three. These terms are
-computed, not simulated. The offset figures of section 4 are taken against
-the REF source and include this term: the testprog bench's normal-mode
-offset at tt is -144 µV (extracted core, doc/testprog.md), of which -125 µV
-is the REF term and -19 µV the OTA's systematic offset (vos of the tt card).
+current, V(REF)/R_T (4.0 µA at 1.2 V with the tt R_T of section 7). Ladder N
+carries a 1 kΩ rppd balance strip between its last strip and OUT, and the
+tap fractions count it, so the part is balanced for the 1 kΩ REF source of
+the characterization. A source resistance R_src other than the strip's R_b
+shifts the output by -(R_src - R_b) V(REF)/R_T and caps the CMRR near
+20 log(G R_T / |R_src - R_b|). Over the rppd corners the strip stays within
+about 12% of 1 kΩ, which leaves about 11 µV of input-referred offset at
+ff_hot with the 1 kΩ source (sysoffset bench). A REF source of 0 Ω reverses
+the term: +4.0 mV at the output, +125 µV input-referred at gain 32, and a
+CMRR cap near 80 dB. The computed terms here take R_T from the model card;
+the simulated figures for both sources are given below.
 
 **Input filter.** Sn is 2 to 3 Ω (model cards, section 7), against 9.08 kΩ of
 the first ladder section at gain 32. The gain is R_fb / R_in of ladder N, so a

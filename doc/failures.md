@@ -413,3 +413,13 @@ LP, which REF holds near 1.2 V through ladder P while nothing drives the
 gates. The bench keeps REF at 1.2 V from the start, the harder case, so the
 powerup_overlaps row fails at tt and ss_cold until the drivers hold their
 outputs low at low VDDA.
+
+## F24 Two fault builds of the core deleted each other's PCell files
+
+The first clean-clone CI run with two faults that rebuild the core (`build =
+"make gds"`) failed in the faults check: one build stopped in the kit's
+PCell library with "No such file or directory: /tmp/rfnmos_code_pre.py".
+signoff builds the faults in parallel, and the library writes and deletes
+files of fixed names in the temporary folder as it loads. layout/ls_core.py
+now gives each process a temporary folder of its own before it imports the
+library; three builds started together then all finished.
