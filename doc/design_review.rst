@@ -329,7 +329,8 @@ the extracted core unless they say otherwise.
        cascodes are 80u/4u, because at 1 µm their DIBL between v1 and md
        left 39 µV of systematic offset at ff_hot (failures F17). The
        systematic offset reads 5.0, 7.2 and 21.6 µV at tt, ss_cold and
-       ff_hot.
+       ff_hot, and the worst CMRR of 90 samples 84.2 dB, which meets the
+       80 dB stretch row (signoff run).
      - row sysoffset_g32 (at most 25 µV); ladder_match compares ladder P
        with the source's 1 kΩ against ladder N with its strip; the fault
        ladder_n_balance_strip_left_out (118 to 147 µV) is caught;

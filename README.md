@@ -17,7 +17,7 @@ The output is Vout = V(REF) + G (V(INP) - V(INN)).
 ```
  INP ──[Sn_p]──┬── ladder P (33 x 9.08 kΩ) ──────────── REF
  ATEST_IN ─[St_p]┘   taps T4 T8 T16 T32 ──[T-switch]──► OTA (+)
- INN ──[Sn_n]──┬── ladder N (33 x 9.08 kΩ) ──────────── OUT
+ INN ──[Sn_n]──┬── ladder N (33 x 9.08 kΩ, 1 kΩ balance) ─ OUT
  ATEST_IN ─[St_n]┘   taps T4 T8 T16 T32 ──[T-switch]──► OTA (-)
 
  OTA: PMOS pair ─► NMOS folded cascode ─► PMOS cascode mirror ─► v1
@@ -36,7 +36,7 @@ extraction.
 | Cell | Contents |
 |---|---|
 | ls_bias | constant-gm beta multiplier on rppd, start-up, cascode bias lines |
-| ls_core (drawn) | PMOS pair and tail in common centroid, NMOS folding sinks and cascodes, PMOS cascode mirror, both ladders with dummies, 8 T-switch Kelvin taps with their drivers, 0.49 pF lead capacitors |
+| ls_core (drawn) | PMOS pair (200u/2.5u a side) and tail in common centroid, NMOS folding sinks and cascodes, PMOS cascode mirror, both ladders with dummies, each with a 3 x 3 gain-32 input group and ladder N with a 1 kΩ balance strip for REF's source, 8 T-switch Kelvin taps with their drivers, 0.73 pF lead capacitors |
 | ls_ota2 | NMOS common-source stage, PMOS source, Miller capacitor with nulling resistor |
 | ls_tmux | input switches Sn, test switches St as T-switches, ATEST transmission gate, break-before-make interlock |
 | ls_lshift | switch rail VSW (a strip drop of 0.46 to 0.62 V below VDDA, no feedback loop) and 9 level shifters from VDDD with their latches on VDDA |
@@ -88,73 +88,98 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical
 characteristics, the typical curves, the layout, the Verilog-A model, the
 test program and the application notes. The table below gives the worst
 figure over the three corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot
-3.6 V 125 C) and names the run that made it. `signoff run
-signoff/ledgersense.toml` writes its full table to
+3.6 V 125 C) and names the run that made it. "signoff run" is `signoff run
+signoff/ledgersense.toml` as CI makes it, which writes its full table to
 build/signoff/ledgersense/spec/table.md. In that run ls_core is simulated
 from its extracted layout (Magic, capacitance only) and the other blocks
 from their schematics with the kit's junction areas and estimated wire
 loads, so every figure of a bench that places the core is marked extracted
 core. The start-up bench holds ls_bias alone, so its two figures are
-schematic. The run ends in SIGNOFF OPEN, with only the offset and CMRR rows
-open (below). `signoff run signoff/ls_core.toml` passes DRC, LVS and the
+schematic. The run ends in SIGNOFF OPEN with one row open, the power-up
+overlap (below). `signoff run signoff/ls_core.toml` passes DRC, LVS and the
 extraction of the core and its phase-margin row, and ends in SIGNOFF PASS.
 
 | Figure | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
-| Input offset at gain 32, sigma of the mismatch samples | ≤ 1.0 mV | 0.811 mV (30 samples), 0.809 mV (29 of 30) | tt, ss_cold | extracted core | signoff run, offset bench |
-| Gain error at gain 32 | ≤ 1.0% | 0.023% | ff_hot | extracted core | signoff run, gain bench |
-| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.029% | ff_hot | extracted core | signoff run, gain bench |
-| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.198% | ff_hot | extracted core | signoff run, gain bench |
-| DC CMRR at gain 32, worst of the mismatch samples | ≥ 60 dB | 71.6 dB (89 of 90 samples) | ff_hot | extracted core | signoff run, cmrr bench |
-| Phase margin at gain 4 | ≥ 55° | 75.0° | ff_hot | extracted core | signoff run, stability bench |
-| Phase margin at gain 4, test bus on | ≥ 55° | 69.5° | ff_hot | extracted core | signoff run, stability bench |
-| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 140.7 kHz | ss_cold | extracted core | signoff run, bandwidth bench |
-| Test-mode offset less normal-mode offset | ≤ 100 µV | 4.8 µV | ss_cold | extracted core | signoff run, testmode bench |
-| VDDA supply current, zero input | ≤ 350 µA | 178.1 µA | tt | extracted core | signoff run, supply bench |
+| Input offset at gain 32, sigma of 30 mismatch samples | ≤ 1.0 mV | 0.357 mV | tt (ss_cold 0.354, ff_hot 0.355) | extracted core | signoff run, offset bench |
+| Input offset at gain 32, sigma of 300 samples (95% upper bound) | 0.55 mV (design target) | 0.354 mV (0.385 mV) | ff_hot (tt 0.353, ss_cold 0.349) | extracted core | `signoff sim ... oppoint --samples 300` at each corner, outside CI (doc/failures.md F8) |
+| Systematic offset at gain 32, no mismatch | ≤ 25 µV | 21.6 µV | ff_hot | extracted core | signoff run, sysoffset bench |
+| Gain error at gain 32 | ≤ 1.0% | 0.0089% | ss_cold | extracted core | signoff run, gain bench |
+| Gain error at gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.015% | ff_hot | extracted core | signoff run, gain bench |
+| Gain error at gain 4, taps at -0.4 V (leakage case) | ≤ 1.0% | 0.119% | ff_hot | extracted core | signoff run, gain bench |
+| DC CMRR at gain 32, worst of 90 mismatch samples | ≥ 60 dB | 84.2 dB | ss_cold, sample 5 | extracted core | signoff run, cmrr bench |
+| DC CMRR, worst of the mismatch samples (stretch) | ≥ 80 dB | 84.2 dB, met | ss_cold, sample 5 | extracted core | signoff run, cmrr bench |
+| Phase margin at gain 4 | ≥ 55° | 73.8° | ff_hot | extracted core | signoff run, stability bench |
+| Phase margin at gain 4, test bus on | ≥ 55° | 66.6° | ff_hot | extracted core | signoff run, stability bench |
+| -3 dB bandwidth at gain 32 | ≥ 100 kHz | 141.1 kHz | ss_cold | extracted core | signoff run, bandwidth bench (fails its run if the DC gain is over 1% from 32) |
+| Test-mode offset less normal-mode offset | ≤ 100 µV | 5.1 µV | ss_cold | extracted core | signoff run, testmode bench |
+| VDDA supply current, zero input | ≤ 350 µA | 187.3 µA | tt | extracted core | signoff run, supply bench |
 | Whole circuit, failed checks | 0 | 0 | tt | extracted core | signoff run, system bench |
-| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.198% | ff_hot | extracted core | signoff run, system bench |
+| Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.119% | ff_hot | extracted core | signoff run, system bench |
 | Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.43 V | ff_hot | extracted core | signoff run, system bench |
-| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 1.22 µs | ff_hot | schematic (ls_bias alone) | signoff run, startup bench |
-| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-7 % | all | schematic (ls_bias alone) | signoff run, startup bench |
-| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 529 mV | ff_hot | extracted core | signoff run, offset bench |
+| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 2.86 µs | ff_hot | schematic (ls_bias alone) | signoff run, startup bench |
+| Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-6 % | all | schematic (ls_bias alone) | signoff run, startup bench |
+| Whole circuit powered up in 10 µs and 1 ms: OUT within 1 mV of its operating point | ≤ 20 µs after VDDA settles | 6.65 µs | ss_cold | extracted core | signoff run, powerup bench |
+| Power-up: Sn and St gate of one side both above 0.3 V | 0 | 2, open | ss_cold | extracted core | signoff run, powerup bench |
+| Power-up: worst switch Vgs or Vgd | ≤ 3.6 V | 2.98 V | ff_hot | extracted core | signoff run, powerup bench |
+| Cascode XM5's Vds - Vdsat, gain 4, OUT at 2.2 V | ≥ 50 mV | 98.8 mV | ff_hot | extracted core | signoff run, headroom bench |
+| Driver XM11's Vds - Vdsat, gain 32, OUT at 0.25 V (printed) | - | -98.8 mV | ff_hot | extracted core | signoff run, headroom bench |
+| Input pair Vsd margin, gates at -0.19 V | ≥ 0 mV | 509 mV | ff_hot | extracted core | signoff run, offset bench |
 | Fresh operating points with no hints, transient fallbacks | 0 | 0 | all | extracted core | signoff run, op bench |
+| Fresh operating points, OUT less the REF source | ≤ 2 mV | 0.51 mV | ff_hot | extracted core | signoff run, op bench |
 | Current from the ATEST_IN pin, St off, INP at -0.45 V | ≤ 1 µA | 0.0091 µA | ff_hot | extracted core | signoff run, stleak bench |
-| Gain-32 deviation from a straight line over ± 0.95 of full scale | ≤ 0.02% | 0.0043% | ff_hot | extracted core | signoff run, nonlin bench |
-| Model gain at gain 32 against transistors | ≤ 0.2% | 0.0014% | tt | model and extracted core | signoff run, model bench |
-| Model nonlinearity less the transistors' | ≤ 0.002% | 0.00071% | ff_hot | model and extracted core | signoff run, model bench |
-| Model bandwidth at gain 32 against transistors | ≤ 5% | 0.58% | ss_cold | model and extracted core | signoff run, model bench |
-| Tap fractions of ladders P and N apart, four gains | ≤ 0.1% | 0 | all | extracted core | signoff run, model bench |
-| Test program's offset less the normal-mode offset, 5 samples | ≤ 100 µV | 9.9 µV | ss_cold | extracted core | signoff run, testprog bench |
+| Gain-32 deviation from a straight line over ± 0.95 of full scale | ≤ 0.02% | 0.0014% | ff_hot | extracted core | signoff run, nonlin bench |
+| Model gain at gain 32 against transistors | ≤ 0.2% | 0.0031% | ff_hot | model and extracted core | signoff run, model bench |
+| Model nonlinearity less the transistors' | ≤ 0.002% | 0.00050% | ff_hot | model and extracted core | signoff run, model bench |
+| Model bandwidth at gain 32 against transistors | ≤ 5% | 3.7% | ff_hot | model and extracted core | signoff run, model bench |
+| Tap fractions of ladder P with the REF source's 1 kΩ and ladder N with its strip, four gains | ≤ 0.1% | 0.030% | ff_hot | extracted core | signoff run, model bench |
+| Test program's offset less the normal-mode offset, 5 samples | ≤ 100 µV | 9.4 µV | ff_hot | extracted core | signoff run, testprog bench |
 | Test program's gain against the normal-mode gain, 5 samples | ≤ 0.1% | 0.053% | tt | extracted core | signoff run, testprog bench |
 | Controller bench, failed checks (43,071 checks) | 0 | 0 | - | RTL | signoff run, logic bench |
 | Controller outputs unknown after reset | 0 | 0 | - | RTL | signoff run, logic bench |
 | Controller setup slack, 5% derate | ≥ 0 ns | 28.92 ns | slow | routed netlist | signoff run, flow bench |
 | Controller hold slack, 5% derate | ≥ 0 ns | 0.121 ns | fast | routed netlist | signoff run, flow bench |
 | Controller routing violations | 0 | 0 | - | routed layout | signoff run, flow bench |
-| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 34.5 nV/√Hz | tt | extracted core | signoff run, noise bench |
-| DC CMRR, worst of the mismatch samples (stretch) | ≥ 80 dB | 71.6 dB, missed | ff_hot | extracted core | signoff run, cmrr bench |
-| Layout area of ls_core | reported | 52,428 µm² | - | drawn layout | signoff run of ls_core.toml |
-| Model nonlinearity at every gain over the full scale | - | 0.0043% | ff_hot, gain 32 | model | make linearity |
-| Test program against the model, ± 1 mV, ± 0.5% | - | 13.9 µV, 0.045% | ff_hot | model | make calibration |
-| Gate-level system bench, failed checks | - | 0 | tt | routed netlist, extracted core | make system-gates |
+| Input noise at 10 kHz, gain 32 (stretch) | ≤ 35 nV/√Hz | 28.0 nV/√Hz | tt | extracted core | signoff run, noise bench |
+| Layout area of ls_core | reported | 66,911 µm² | - | drawn layout | signoff run of ls_core.toml |
 
-The offset and CMRR rows hold on 89 of their 90 mismatch runs. At ss_cold
-sample 25 gmin and source stepping fail: the offset bench's point is found
-only by ngspice's transient fallback, which voids that run, and in the cmrr
-bench the fallback itself stops with "timestep too small". Both rows stand
-in signoff/pending (doc/failures.md, F8), and signoff prints no figure for
-them. Their figures above are read from the same run's per-sample outputs
-(each run folder's post.log under build/signoff/ledgersense/spec/offset and
-spec/cmrr): the offset sigma is 0.811 mV over 30 samples at tt, 0.809 mV
-over 29 at ss_cold and 0.805 mV over 30 at ff_hot, and the worst CMRR is
-72.1, 72.5 and 71.6 dB at those corners.
+The offset and CMRR benches reach their points as the part does. VDDA and
+VDDD ramp from 0 V in 10 µs with the controller lines static, steps are held
+at 10 ns or less until the part has settled, and each level is read at the
+end of its plateau (V_cm 0 V at 30 µs). Each run checks that its point is
+the circuit's own and fails otherwise: the bias runs, VSW sits 0.4 to 0.7 V
+below VDDA, every shifter latch stands at the rail that its input sets, OUT
+is within 0.15 V of REF plus 32 times the input, and every plateau has
+settled. The op row still solves six fresh operating points, as a user's
+deck asks for them. On the present circuit a plain `op` converged without
+the transient fallback in 300 of 300 seeded samples at every corner (F8),
+which bounds the rate below 1%; the previous core failed 10 of 300 at
+ss_cold. A user's own Monte Carlo deck that asks for a fresh operating point
+should therefore still expect a rare sample whose gmin and source stepping
+fail. It should not trust ngspice's transient fallback in that case
+(measure.py voids any run that used it), and can reach the point by a
+supply ramp with a step limit of 10 ns, as benches/offset.sp does.
+
+The power-up overlap row stands in signoff/pending. On the supply ramps at
+tt and ss_cold the Sn_p gate and the St_p drive both rest between 0.30 and
+0.45 V for under 1 µs while VDDA passes 0.54 to 0.95 V. No driver transistor
+is on there and neither switch conducts; the gates are lifted from LP,
+which the REF source holds near 1.2 V through ladder P (doc/failures.md,
+F23). The drivers do not yet hold their outputs low while VDDA is that low.
+
+With a 0 Ω REF source in place of the characterization's 1 kΩ, the
+balance strip is left unmatched: the systematic offset is +115 to +122 µV
+and the worst CMRR of 30 samples a corner is 76.0 dB (`signoff sim
+signoff/ledgersense.toml sysoffset cmrr --samples 30 --at rref=1m`, extracted
+core, outside CI).
 
 The project's own check of two of the kit's rules (`make kit-rules`,
 layout/kit_rules.py) finds every N+ area outside a well within 14.7 µm of a
 substrate tie (LU.b, at most 20 µm) and no spacing violation beside wide
-lines on Metal1 to Metal5 or TopMetal2. Each block's shortest bench was also
-run at the crossings that the specification's ranges allow (`make
-crossings`, doc/crossings.md).
+lines on Metal1 to Metal5 or TopMetal2. Each block's shortest bench was run
+at the crossings that the specification's ranges allow (`make crossings`,
+doc/crossings.md) on the previous core; that record has not been made again
+for the present one.
 
 ## 4 Use
 
@@ -166,6 +191,7 @@ The commands below build and check the design:
 | `make run` | builds the controller and the core and simulates every bench of the whole circuit at tt, printing its figures |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the five crossings, outside CI |
+| `signoff sim signoff/ledgersense.toml oppoint --corner C --samples 300` | one fresh operating point on 300 seeded mismatch samples, the population count of doc/failures.md F8, outside CI |
 | `python3 -m testprog READINGS --gain 32` | the production test program: offset, gain and gain error of a part from its SHORT and FORCE readings (doc/testprog.md) |
 | `make flow` | takes the controller through the stock OpenROAD flow (ORFS) and prints its routed slack at the slow and fast corners and its routing violations |
 | `make system-gates` | runs the system bench at tt with the routed controller's gate netlist in place of the RTL (doc/system_gates.md), outside CI |
@@ -199,23 +225,25 @@ point through its transient fallback, because that fallback reports success
 even where the state is not the circuit's own.
 
 .ci/run installs make and the Python packages and then calls `make test`.
-On a clean clone with an empty HOME, .ci/run took 463 s of wall time on 8
+On a clean clone with an empty HOME, .ci/run took 1,463 s of wall time on 8
 cores.
 
 ## 5 Open items
 
-Every part of the specification is built. signoff/pending holds the offset
-and CMRR rows for the one mismatch sample that is void (section 3) and the
-CMRR stretch row, which is missed and gates nothing.
+Every part of the specification is built. signoff/pending holds one row,
+the power-up overlap (section 3, doc/failures.md F23), which the drivers of
+ls_tmux do not yet prevent at VDDA below 1 V.
 
-Four faults are planted and caught: a tap clamp of the layout wired one tap
-off (tests/faults/layout_tap8_clamp_one_tap_off.patch, refused by LVS in
-signoff/ls_core.toml), the start-up injector's gate on the wrong node
-(tests/faults/startup_injector_gate.patch, caught by the startup row),
-ladder N's gain-8 tap one strip late (tests/faults/ladder_n_tap8_one_strip_late.patch,
-which moves the model's fitted tap fraction and is caught by the
-ladder_match row) and the key compared on its low seven bits
-(tests/faults/logic_key_compare.patch, caught by the logic_bench row).
+Six faults are planted and caught, each by the row named:
+
+| Patch in tests/faults/ | Slip | Caught by |
+|---|---|---|
+| layout_tap8_clamp_one_tap_off.patch | a tap clamp of the layout wired one tap off | LVS in signoff/ls_core.toml |
+| startup_injector_gate.patch | the start-up injector's gate on the wrong node | startup |
+| ladder_n_tap8_one_strip_late.patch | ladder N's gain-8 tap one strip late | ladder_match |
+| ladder_n_balance_strip_left_out.patch | ladder N's balance strip left out | sysoffset_g32 |
+| driver_xm11_old_width.patch | the output driver back at W/L 40 | cascode_headroom |
+| logic_key_compare.patch | the key compared on its low seven bits | logic_bench |
 
 doc/design_review.rst keeps the reviews with the bench that covers each
 finding, doc/failures.md the design failures met so far, and doc/crossings.md

@@ -108,7 +108,7 @@ below 0.3 V, so no mode change connects INP or INN to ATEST_IN.
 
 The figures below come from one run of `signoff run
 signoff/ledgersense.toml`, the run that CI makes, on this revision's
-circuits and benches (7 min on 8 cores). It simulates ls_core from its Magic
+circuits and benches (its spec check took 1,312 s of the 1,463 s of .ci/run on 8 cores). It simulates ls_core from its Magic
 extraction (capacitance only) and the other blocks from their schematics
 with the kit's junction areas and estimated wire loads, so every figure of a
 bench that places the core is marked "extracted core". The corners are
@@ -127,53 +127,54 @@ each row's limit, its figure at tt and its worst figure over the corners.
 
 | Parameter | Conditions | Limit | tt | Worst | At | View |
 |---|---|---|---|---|---|---|
-| Input offset, sigma | gain 32, 30 mismatch samples a corner | ≤ 1.0 mV | 0.811 mV | 0.811 mV | tt (ss_cold 0.809 mV over 29 of 30) | extracted core |
-| Gain error | gain 32 | ≤ 1.0% | 0.0125% | 0.0234% | ff_hot | extracted core |
-| Gain error over common mode | gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.0143% | 0.0290% | ff_hot | extracted core |
-| Gain error, taps below ground | gain 4, V_cm -0.2 V, INP at -0.45 V | ≤ 1.0% | 0.0851% | 0.198% | ff_hot | extracted core |
-| Gain error, whole circuit | four gains, controller co-simulated | ≤ 1.0% | 0.0851% | 0.198% | ff_hot | extracted core |
-| Nonlinearity | gain 32, ± 0.95 of full scale, % of 1.0 V | ≤ 0.02% | 0.00038% | 0.0043% | ff_hot | extracted core |
-| DC CMRR, worst sample | gain 32, V_cm -0.2 to 0.5 V, 30 samples a corner | ≥ 60 dB | 72.1 dB | 71.6 dB | ff_hot (89 of 90 samples) | extracted core |
-| Phase margin | gain 4 | ≥ 55° | 79.8° | 75.0° | ff_hot | extracted core |
-| Phase margin, test bus on | gain 4 | ≥ 55° | 74.5° | 69.5° | ff_hot | extracted core |
-| -3 dB bandwidth | gain 32 | ≥ 100 kHz | 161.7 kHz | 140.7 kHz | ss_cold | extracted core |
-| Test-mode offset less normal-mode offset | input-referred, SHORT with ATEST_IN at 0 V | ≤ 100 µV | 2.9 µV | 4.8 µV | ss_cold | extracted core |
-| VDDA supply current | zero input, test mode off | ≤ 350 µA | 178.1 µA | | tt only | extracted core |
-| Bias start-up | to 95% of the final current, 1 µs and 1 ms ramps | ≤ 20 µs | 0.51 µs | 1.22 µs | ff_hot | schematic (ls_bias alone) |
-| Bias current after start-up against a separate conducting point | end of both ramps | ≤ 5% | 7e-8 % | 8e-8 % | ss_cold | schematic (ls_bias alone) |
-| Input pair Vsd margin | both gates at -0.19 V | ≥ 0 mV | 681 mV | 529 mV | ff_hot | extracted core |
-| ATEST_IN current, St off | gain 4, INP at -0.45 V | ≤ 1 µA | 0.00002 µA | 0.0091 µA | ff_hot | extracted core |
+| Input offset, sigma | gain 32, 30 mismatch samples a corner | ≤ 1.0 mV | 0.357 mV | 0.357 mV | tt | extracted core |
+| Systematic offset | gain 32, no mismatch, magnitude | ≤ 25 µV | 5.00 µV | 21.6 µV | ff_hot | extracted core |
+| Gain error | gain 32 | ≤ 1.0% | 0.00375% | 0.00890% | ss_cold | extracted core |
+| Gain error over common mode | gain 32, V_cm -0.2 to 0.5 V | ≤ 1.0% | 0.00557% | 0.015% | ff_hot | extracted core |
+| Gain error, taps below ground | gain 4, V_cm -0.2 V, INP at -0.45 V | ≤ 1.0% | 0.00197% | 0.119% | ff_hot | extracted core |
+| Gain error, whole circuit | four gains, controller co-simulated | ≤ 1.0% | 0.00377% | 0.119% | ff_hot | extracted core |
+| Nonlinearity | gain 32, ± 0.95 of full scale, % of 1.0 V | ≤ 0.02% | 0.00022% | 0.00141% | ff_hot | extracted core |
+| DC CMRR, worst sample | gain 32, V_cm -0.2 to 0.5 V, 30 samples a corner | ≥ 60 dB | 85.5 dB | 84.2 dB | ss_cold sample 5 | extracted core |
+| DC CMRR (stretch) | as above | ≥ 80 dB | 85.5 dB | 84.2 dB | ss_cold sample 5 | extracted core |
+| Phase margin | gain 4 | ≥ 55° | 79.0° | 73.8° | ff_hot | extracted core |
+| Phase margin, test bus on | gain 4 | ≥ 55° | 71.9° | 66.6° | ff_hot | extracted core |
+| -3 dB bandwidth | gain 32 | ≥ 100 kHz | 161.9 kHz | 141.1 kHz | ss_cold | extracted core |
+| Test-mode offset less normal-mode offset | input-referred, SHORT with ATEST_IN at 0 V | ≤ 100 µV | 3.16 µV | 5.06 µV | ss_cold | extracted core |
+| VDDA supply current | zero input, test mode off | ≤ 350 µA | 187.3 µA | | tt only | extracted core |
+| Bias start-up | to 95% of the final current, 1 µs and 1 ms ramps | ≤ 20 µs | 2.00 µs | 2.86 µs | ff_hot | schematic (ls_bias alone) |
+| Bias current after start-up against a separate conducting point | end of both ramps | ≤ 5% | 1.2e-07% | 1.3e-07% | ss_cold | schematic (ls_bias alone) |
+| Power-up settling | VDDA and VDDD from 0 V in 10 µs and 1 ms, OUT within 1 mV, after VDDA settles | ≤ 20 µs | 5.37 µs | 6.65 µs | ss_cold | extracted core |
+| Power-up, Sn and St gates both above 0.3 V | same ramps, intervals | 0 (open) | 1 | 2 | ss_cold | extracted core |
+| Power-up, worst switch Vgs or Vgd | same ramps | ≤ 3.6 V | 2.76 V | 2.98 V | ff_hot | extracted core |
+| Cascode XM5 Vds - Vdsat | gain 4, OUT at 2.2 V | ≥ 50 mV | 247.5 mV | 98.8 mV | ff_hot | extracted core |
+| Input pair Vsd margin | both gates at -0.19 V | ≥ 0 mV | 666.9 mV | 509.0 mV | ff_hot | extracted core |
+| ATEST_IN current, St off | gain 4, INP at -0.45 V | ≤ 1 µA | 2.5e-05 µA | 0.00912 µA | ff_hot | extracted core |
 | Worst switch Vgs or Vgd | whole-circuit run | ≤ 3.6 V | 3.21 V | 3.43 V | ff_hot | extracted core |
 | Fresh operating points reached by the transient fallback | gains 4 and 8, V_cm -0.2, 0 and 0.5 V, no hints | 0 | 0 | 0 | all | extracted core |
+| Fresh operating points, OUT less the REF source | as above | ≤ 2 mV | 0.045 mV | 0.511 mV | ff_hot | extracted core |
 | Whole circuit, failed checks | four gains and every test-mode sequence, controller co-simulated | 0 | 0 | | tt only | extracted core |
-| Input noise density (stretch) | 10 kHz, gain 32, `.noise` | ≤ 35 nV/√Hz | 34.5 nV/√Hz | | tt only | extracted core |
-| DC CMRR (stretch) | as above | ≥ 80 dB | 72.1 dB | 71.6 dB, missed | ff_hot | extracted core |
-| Model gain against transistors | gain 32 | ≤ 0.2% | 0.0014% | 0.0014% | tt | model and extracted core |
-| Model nonlinearity less transistors' | gain 32 | ≤ 0.002% | 0.00004% | 0.00071% | ff_hot | model and extracted core |
-| Model bandwidth against transistors | gain 32 | ≤ 5% | 0.16% | 0.58% | ss_cold | model and extracted core |
-| Ladder P and N tap fractions | ladders alone, four gains | ≤ 0.1% apart | 0 | 0 | all | extracted core |
-| Test program's offset less normal-mode offset | gain 32, 5 samples a corner | ≤ 100 µV | 9.0 µV | 9.9 µV | ss_cold | extracted core |
-| Test program's gain against normal-mode gain | gain 32, 5 samples a corner | ≤ 0.1% | 0.053% | 0.053% | tt | extracted core |
+| Input noise density (stretch) | 10 kHz, gain 32, `.noise` | ≤ 35 nV/√Hz | 28.0 nV/√Hz | | tt only | extracted core |
+| Model gain against transistors | gain 32 | ≤ 0.2% | 0.00098% | 0.00305% | ff_hot | model and extracted core |
+| Model nonlinearity less transistors' | gain 32 | ≤ 0.002% | 1.2e-05% | 0.00050% | ff_hot | model and extracted core |
+| Model bandwidth against transistors | gain 32 | ≤ 5% | 1.35% | 3.73% | ff_hot | model and extracted core |
+| Ladder P (with the REF source) and N (with its strip) tap fractions | ladders alone, four gains | ≤ 0.1% apart | 0.00011% | 0.030% | ff_hot | extracted core |
+| Test program's offset less normal-mode offset | gain 32, 5 samples a corner | ≤ 100 µV | 8.15 µV | 9.44 µV | ff_hot sample 2 | extracted core |
+| Test program's gain against normal-mode gain | gain 32, 5 samples a corner | ≤ 0.1% | 0.053% | 0.053% | tt sample 1 | extracted core |
 | Controller bench, failed checks | 43,071 checks, RTL in Icarus | 0 | 0 | | | RTL |
 | Controller outputs unknown after reset | inputs at X | 0 | 0 | | | RTL |
-| Controller setup slack | routed, slow and fast Liberty, 5% derate | ≥ 0 ns | | 28.92 ns | slow | routed netlist |
+| Controller setup slack | routed, slow and fast Liberty, 5% derate | ≥ 0 ns | | 28.9 ns | slow | routed netlist |
 | Controller hold slack | as above | ≥ 0 ns | | 0.121 ns | fast | routed netlist |
-| Controller routing violations | | 0 | | 0 | | routed layout |
+| Controller routing violations |  | 0 | | 0 | | routed layout |
 
-The offset and CMRR rows give no signoff figure in this run, because at
-ss_cold mismatch sample 25 gmin and source stepping fail. In the offset
-bench the operating point is then found only by ngspice's transient
-fallback, which voids the run, and in the cmrr bench the fallback stops with
-"timestep too small". Their figures above are read from the same run's
-per-sample outputs (each sample's post.log under
-build/signoff/ledgersense/spec/offset and spec/cmrr). Both rows stand in
-signoff/pending, and the attempts on that sample are recorded in
-doc/failures.md (F8). The other 89 samples meet both rows.
+The offset and cmrr benches reach their points by a power-up transient,
+so every mismatch sample gives a value (README, section 3). The power-up
+overlap row stands in signoff/pending (application notes, section 9).
 
 ## 5 Typical curves
 
 Each curve is drawn by scripts/plots.py from the outputs of the run of
-section 4 (and, for the last, from `make linearity`).
+section 4, except the last, which comes from `make linearity` on the
+previous core (section 7).
 
 ![Closed-loop gain at the four gains](img/gain_frequency.png)
 
@@ -183,7 +184,7 @@ which also writes gains 4, 8 and 16).
 ![Offset histogram](img/offset_histogram.png)
 
 Input offset at gain 32 over the mismatch samples, extracted core (offset
-bench, ss_cold without sample 25).
+bench, 30 samples at each corner, every sample giving a value).
 
 ![Output against common mode](img/cmrr_common_mode.png)
 
@@ -266,25 +267,30 @@ OTA with a DC-only servo on its input (its input error against the output
 level, its common mode, its open loop into the bench load and its `.noise`
 with the ladders' thermal share removed). gbw is |A| f at 100 kHz and fp2
 comes from the excess phase where |A| falls to 5, the noise gain at gain 4.
-The fitted cards of the three corners are given below (`make model-cards` on
-this revision).
+The fitted cards of the three corners are given below, from the model bench
+of the signoff run of section 4.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| r_lad_p, r_lad_n | 299.66 | 326.43 | 275.21 | kΩ |
-| kp32, kn32 | 0.0302903 | 0.0302904 | 0.0302906 | |
+| r_lad_p, r_lad_n | 298.66, 299.66 | 325.34, 326.43 | 274.29, 275.21 | kΩ |
+| kp32, kn32 | 0.030392, 0.030290 | 0.030392, 0.030291 | 0.030392, 0.030291 | |
 | k_vc | -1.6e-6 | -1.5e-6 | -2.0e-5 | 1/V |
+| c_lead | 0.730 | 0.802 | 0.657 | pF |
 | r_sn0 | 2.56 | 2.23 | 3.11 | Ω |
 | r_st, r_tg | 86.1, 85.1 | 75.1, 134.5 | 105.0, 81.3 | Ω |
-| a0 | 122.3 | 125.8 | 101.7 | dB |
-| gbw | 5.96 | 5.22 | 7.12 | MHz |
-| fp2 | 3.97 | 4.14 | 3.94 | MHz |
-| vos | -18.8 | -11.1 | -53.2 | µV |
-| e3 | 9.7e-8 | 4.4e-8 | 2.0e-6 | V/V³ |
-| vol, voh | 0.008, 3.229 | 0.005, 2.933 | 0.015, 3.527 | V |
-| en_white | 21.8 | 19.0 | 25.1 | nV/√Hz |
-| f_corner | 8.3 | 8.1 | 8.9 | kHz |
-| idd | 178.1 | 136.7 | 257.8 | µA |
+| a0 | 134.5 | 136.6 | 127.3 | dB |
+| gbw | 6.63 | 5.80 | 7.94 | MHz |
+| fp2 | 4.17 | 4.45 | 4.06 | MHz |
+| vos | -4.8 | -2.9 | -10.2 | µV |
+| e3 | 3.6e-8 | 1.6e-8 | 2.3e-7 | V/V³ |
+| vol, voh | 0.013, 3.228 | 0.008, 2.932 | 0.024, 3.527 | V |
+| en_white | 17.4 | 15.0 | 20.5 | nV/√Hz |
+| f_corner | 5.2 | 5.2 | 5.3 | kHz |
+| idd | 187.3 | 143.8 | 271.1 | µA |
+
+kp32 is taken at the REF pin and kn32 at OUT, so the two differ by the
+balance strip's share, and ladder P's resistance leaves out the REF source
+that the strip stands for.
 
 The model bench then runs the whole circuit at gain 32 on transistors and
 on the model with the sweeps of the gain, nonlinearity and bandwidth benches.
@@ -293,16 +299,20 @@ runs).
 
 | Figure at gain 32 | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Gain, transistors | 32.0040 | 32.0056 | 31.9925 | |
-| Gain, model against transistors | 0.0014% | 0.0009% | 0.0003% | model_gain_g32, ≤ 0.2% |
-| Nonlinearity over ± 0.95 FS, transistors | 0.00038% | 0.00019% | 0.00435% | |
-| Nonlinearity, model | 0.00033% | 0.00018% | 0.00364% | model_nonlin_g32, difference ≤ 0.002% |
-| -3 dB bandwidth, transistors | 161.7 kHz | 140.7 kHz | 192.3 kHz | |
-| -3 dB bandwidth, model against transistors | 0.16% | 0.58% | 0.43% | model_bw_g32, ≤ 5% |
+| Gain, transistors | 32.0012 | 32.0028 | 31.9977 | |
+| Gain, model against transistors | 0.0010% | 0.0007% | 0.0031% | model_gain_g32, ≤ 0.2% |
+| Nonlinearity over ± 0.95 FS, transistors | 0.00022% | 0.00013% | 0.00141% | |
+| Nonlinearity, model | 0.00020% | 0.00013% | 0.00191% | model_nonlin_g32, difference ≤ 0.002% |
+| -3 dB bandwidth, transistors | 161.9 kHz | 141.1 kHz | 191.4 kHz | |
+| -3 dB bandwidth, model against transistors | 1.35% | 0.28% | 3.73% | model_bw_g32, ≤ 5% |
 
-The model's input noise at gain 32 and 10 kHz is 35.1 nV/√Hz at tt (doc/model/spectra.md),
-against 34.5 nV/√Hz from `.noise` on the transistors with the extracted
-core (noise bench, section 4).
+The long records of the model below (doc/model, `make linearity`, `make
+spectra` and `make calibration`) were made with the cards of the previous
+core (pair 100u/2.5u, 0.49 pF lead capacitors, no balance strip) and have
+not been made again for the present one. On that core the model's input
+noise at gain 32 and 10 kHz was 35.1 nV/√Hz at tt (doc/model/spectra.md);
+`.noise` on the present transistors gives 28.0 nV/√Hz (noise bench, section
+4).
 
 To use the model in ngspice, load the compiled library and a card, and
 include the wrapper in place of the transistor top level:
@@ -316,8 +326,9 @@ The card defines the model `ls_va`. The control pins switch at v_logic
 levels. The model has no mismatch and no supply dependence within a corner,
 its noise is silent in a transient as every device's is in ngspice, and its
 open loop is fitted for noise gains of 5 to 33, the product's gains. Its
-long records are kept in doc/model: `make linearity` (every gain over the
-full scale, worst 0.0043% of full scale at ff_hot, gain 32), `make spectra`
+long records are kept in doc/model, made on the previous core: `make
+linearity` (every gain over the full scale, worst 0.0043% of full scale at
+ff_hot, gain 32), `make spectra`
 (noise densities at every gain, and a 65,536-point transient with a seeded
 input, THD -98 dB at tt) and `make calibration` (the test program against
 the model, section 8).
@@ -364,8 +375,16 @@ shifts the output by -(R_src - R_b) V(REF)/R_T and caps the CMRR near
 about 12% of 1 kΩ, which leaves about 11 µV of input-referred offset at
 ff_hot with the 1 kΩ source (sysoffset bench). A REF source of 0 Ω reverses
 the term: +4.0 mV at the output, +125 µV input-referred at gain 32, and a
-CMRR cap near 80 dB. The computed terms here take R_T from the model card;
-the simulated figures for both sources are given below.
+CMRR cap near 80 dB. The computed terms here take R_T from the model card.
+The table below gives the simulated figures for both sources, extracted
+core: the 1 kΩ column from the run of section 4 and the 0 Ω column from
+`signoff sim signoff/ledgersense.toml sysoffset cmrr --samples 30 --at
+rref=1m` (a 1 mΩ source, outside CI).
+
+| Figure, gain 32 | 1 kΩ source | 0 Ω source |
+|---|---|---|
+| Systematic offset, no mismatch, tt / ss_cold / ff_hot | -5.0 / +7.2 / -21.6 µV | +120.6 / +122.5 / +115.1 µV |
+| DC CMRR, worst of 30 samples a corner | 84.2 dB (ss_cold) | 76.0 dB (tt) |
 
 **Input filter.** Sn is 2 to 3 Ω (model cards, section 7), against 9.08 kΩ of
 the first ladder section at gain 32. The gain is R_fb / R_in of ladder N, so a
@@ -381,6 +400,18 @@ are computed, not simulated.
 gate (85 Ω at tt, 81 to 134 Ω over the model cards of section 7). The phase
 margin stays above 55° (row pm_g4_tbus), and the gate's drop into 1 MΩ
 reads the gain 0.008 to 0.013% low at ATEST, a computed figure.
+
+**Power-up.** While VDDD is below the threshold of the shifters' input
+devices, the TEST_P and TEST_N latches rise with VDDA in the state of a high
+input, so St_p is driven on for a short time during a supply ramp (4.1 to
+4.7 µs of a 10 µs ramp and 215 to 452 µs of a 1 ms ramp at tt, powerup
+bench, schematic) while the interlock holds Sn off. ATEST_IN then reaches
+ladder P until VDDD resolves the latches. At VDDA 0.54 to 0.95 V the Sn_p
+gate and the St_p drive also both rest between 0.30 and 0.45 V for under
+1 µs, below the switches' threshold, which the powerup_overlaps row counts
+and which stands open (README, section 3). OUT settles within 1 mV of its
+operating point within the time of section 4 after VDDA reaches its final
+value.
 
 **Operating point.** The circuit has one operating point in normal use, and
 ngspice finds it at every corner with no hints. The beta multiplier's

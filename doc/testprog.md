@@ -131,17 +131,18 @@ for the nominal runs and `--samples 5` for the mismatch runs.
 
 | Corner | Offset (µV) | Normal-mode offset (µV) | offset_diff_uv | Gain | Normal-mode gain | gain_diff_pct | gain_source_diff_pct |
 |---|---|---|---|---|---|---|---|
-| tt | -147.09 | -144.13 | 2.96 | 31.987 | 32.004 | 0.0524 | 0.0857 |
-| ss_cold | -130.84 | -126.00 | 4.83 | 31.994 | 32.006 | 0.0363 | 0.0668 |
-| ff_hot | -193.14 | -190.29 | 2.86 | 31.976 | 31.992 | 0.0511 | 0.0917 |
+| tt | -8.16 | -5.00 | 3.16 | 31.985 | 32.001 | 0.0523 | 0.0856 |
+| ss_cold | 2.13 | 7.18 | 5.05 | 31.992 | 32.003 | 0.0353 | 0.0659 |
+| ff_hot | -24.58 | -21.63 | 2.95 | 31.983 | 31.998 | 0.0456 | 0.0863 |
 
-The mismatch runs are summarized in the next table.
+The mismatch runs, from the signoff run that CI makes, are summarized in the
+next table.
 
 | Corner | Runs with a value | offset_diff_uv | gain_diff_pct | gain_source_diff_pct |
 |---|---|---|---|---|
-| tt | 5 of 5 | 2.41 to 8.97 | 0.0517 to 0.0531 | 0.0849 to 0.0864 |
-| ss_cold | 5 of 5 | 0.20 to 9.93 | 0.0340 to 0.0422 | 0.0646 to 0.0727 |
-| ff_hot | 5 of 5 | 2.01 to 9.89 | 0.0504 to 0.0516 | 0.0905 to 0.0923 |
+| tt | 5 of 5 | 0.55 to 8.15 | 0.0517 to 0.0534 | 0.0850 to 0.0867 |
+| ss_cold | 5 of 5 | 1.62 to 9.25 | 0.0339 to 0.0377 | 0.0645 to 0.0683 |
+| ff_hot | 5 of 5 | 0.43 to 9.44 | 0.0450 to 0.0458 | 0.0853 to 0.0866 |
 
 The test program reads the gain 0.03 to 0.05% below the normal-mode gain.
 The St T-switch (two halves, up to 130 Ω) stands in series with ladder P in
