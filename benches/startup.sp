@@ -62,22 +62,24 @@ xbank ptail ptail 0 0 sg13_hv_nmos w=294u l=16.8u ng=21 $ 21 NMOS units
 * Folded branches: sink, NMOS cascode, PMOS cascode, PMOS mirror
 * --------------------------------------------------------------------------
 xn01  fold1 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
-xnc1  top1  vbnc  fold1 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xnc1  top1  vbnc  fold1 0    sg13_hv_nmos w=80u l=4u ng=8  $ size of XM5 and XM6
 xpc1  top1  vbpc  mir1  vdda sg13_hv_pmos w=10u l=2u       $ size of XM9 and XM10
 xpm1  mir1  top1  vdda  vdda sg13_hv_pmos w=20u l=15u      $ W and L of XM7 and XM8
 
 xn02  fold2 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
-xnc2  top2  vbnc  fold2 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xnc2  top2  vbnc  fold2 0    sg13_hv_nmos w=80u l=4u ng=8  $ size of XM5 and XM6
 xpc2  top2  vbpc  mir2  vdda sg13_hv_pmos w=10u l=2u       $ size of XM9 and XM10
 xpm2  mir2  top2  vdda  vdda sg13_hv_pmos w=20u l=15u      $ W and L of XM7 and XM8
 
 * --------------------------------------------------------------------------
 * Cascode legs without a PMOS load
 * --------------------------------------------------------------------------
+* With these two, vbnc carries four cascode gates against the core's two,
+* which slows its rise and is kept as the harder start.
 xn03  fold3 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
-xnc3  vdda  vbnc  fold3 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xnc3  vdda  vbnc  fold3 0    sg13_hv_nmos w=80u l=4u ng=8  $ size of XM5 and XM6
 xn04  fold4 vbn   0     0    sg13_hv_nmos w=14u l=16.8u    $ NMOS unit, as in XM3 and XM4
-xnc4  vdda  vbnc  fold4 0    sg13_hv_nmos w=20u l=1u ng=2  $ size of XM5 and XM6
+xnc4  vdda  vbnc  fold4 0    sg13_hv_nmos w=80u l=4u ng=8  $ size of XM5 and XM6
 
 * Conducting state for the reference operating point only. The ramps run
 * with uic from 0 V, so they never see this.

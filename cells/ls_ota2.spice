@@ -14,7 +14,8 @@ XM11 OUT v1   VSSA VSSA sg13_hv_nmos w=24u l=1u ng=4
 * 4.5 pF sets GBW near 7 MHz with the pair's 200 uS; tuned with the lead
 * capacitors on the extracted core for 69 deg with the test bus on at ff_hot
 XCC  cz  v1   cap_cmim w=55u l=55u
-* 7.8 kohm puts the zero near the output pole at 15 pF
+* 7.8 kohm puts the zero near the output pole at 15 pF with 3 pF; kept at
+* 4.5 pF, where the zero sits lower and both phase-margin rows are met
 XRZ  OUT cz   VSSA rppd w=2u l=60u
 
 .ends ls_ota2

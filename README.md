@@ -117,7 +117,7 @@ extraction of the core and its phase-margin row, and ends in SIGNOFF PASS.
 | Whole circuit, failed checks | 0 | 0 | tt | extracted core | signoff run, system bench |
 | Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.119% | ff_hot | extracted core | signoff run, system bench |
 | Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.43 V | ff_hot | extracted core | signoff run, system bench |
-| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 2.86 µs | ff_hot | schematic (ls_bias alone) | signoff run, startup bench |
+| Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 3.32 µs | ff_hot | schematic (ls_bias alone) | `signoff sim signoff/ledgersense.toml startup` at the three corners, after the signoff run (its vbnc load now has the cascodes' 80u/4u; the signoff run, with the former 20u/1u load, read 2.86 µs) |
 | Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-6 % | all | schematic (ls_bias alone) | signoff run, startup bench |
 | Whole circuit powered up in 10 µs and 1 ms: OUT within 1 mV of its operating point | ≤ 20 µs after VDDA settles | 6.65 µs | ss_cold | extracted core | signoff run, powerup bench |
 | Power-up: Sn and St gate of one side both above 0.3 V | 0 | 2, open | ss_cold | extracted core | signoff run, powerup bench |

@@ -141,7 +141,7 @@ each row's limit, its figure at tt and its worst figure over the corners.
 | -3 dB bandwidth | gain 32 | ≥ 100 kHz | 161.9 kHz | 141.1 kHz | ss_cold | extracted core |
 | Test-mode offset less normal-mode offset | input-referred, SHORT with ATEST_IN at 0 V | ≤ 100 µV | 3.16 µV | 5.06 µV | ss_cold | extracted core |
 | VDDA supply current | zero input, test mode off | ≤ 350 µA | 187.3 µA | | tt only | extracted core |
-| Bias start-up | to 95% of the final current, 1 µs and 1 ms ramps | ≤ 20 µs | 2.00 µs | 2.86 µs | ff_hot | schematic (ls_bias alone) |
+| Bias start-up | to 95% of the final current, 1 µs and 1 ms ramps | ≤ 20 µs | 2.71 µs | 3.32 µs | ff_hot | schematic (ls_bias alone), startup bench rerun after the signoff run with vbnc loaded by cascodes of the present size |
 | Bias current after start-up against a separate conducting point | end of both ramps | ≤ 5% | 1.2e-07% | 1.3e-07% | ss_cold | schematic (ls_bias alone) |
 | Power-up settling | VDDA and VDDD from 0 V in 10 µs and 1 ms, OUT within 1 mV, after VDDA settles | ≤ 20 µs | 5.37 µs | 6.65 µs | ss_cold | extracted core |
 | Power-up, Sn and St gates both above 0.3 V | same ramps, intervals | 0 (open) | 1 | 2 | ss_cold | extracted core |
@@ -199,7 +199,8 @@ extracted core (stability bench). The dashed line is the 55° limit.
 ![Bias start-up](img/startup.png)
 
 Bias current of ls_bias alone during a 1 µs VDDA ramp, schematic (startup
-bench).
+bench of the run of section 4, whose vbnc load still had cascodes of
+20u/1u; with the present 80u/4u load the start-up takes 2.7 µs at tt).
 
 ![Test-mode sequence](img/testmode_sequence.png)
 

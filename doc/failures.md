@@ -346,7 +346,11 @@ fell and Sn_p turned off (`signoff sim signoff/ledgersense.toml testprog
 breakpoint every 25 ns for 5 µs after each mode change did not help, while a
 10 ns limit over the whole run reached every point, so the bench now steps at
 10 ns or less (the same run, 15 of 15 samples met both rows). A run now takes
-about two minutes of one core.
+about two minutes of one core. On the present core the bench was then run on 30
+seeded samples at tt (`signoff sim signoff/ledgersense.toml testprog
+--corner tt --samples 30`, outside CI): all 30 gave both figures, worst
+12.4 µV and 0.053%. A population of 30 bounds the rate of such stops only
+below about 10%.
 
 ## F22 Supply ramp stops where the shifter latches resolve
 
@@ -394,6 +398,13 @@ from 215 to 452 us on the 1 ms ramp (311 to 639 us at ss_cold), while the
 interlock holds Sn off. ATEST_IN then reaches both ladders through St for
 that time.
 
+On the present core the ramped offset and cmrr benches were run on 100
+seeded samples at ss_cold, the corner where the stops were seen
+(`signoff sim signoff/ledgersense.toml offset cmrr --corner ss_cold
+--samples 100`, outside CI, after the last cell change): all 100 gave
+their figures in both benches, offset sigma 0.350 mV and worst CMRR
+83.9 dB. This bounds the rate below about 3%, not below 1%.
+
 ## F23 Sn gate and St drive above 0.3 V together at low VDDA (open)
 
 The powerup bench counts one overlap at tt and two at ss_cold, none at
@@ -423,3 +434,13 @@ signoff builds the faults in parallel, and the library writes and deletes
 files of fixed names in the temporary folder as it loads. layout/ls_core.py
 now gives each process a temporary folder of its own before it imports the
 library; three builds started together then all finished.
+
+## F25 Start-up bench loaded vbnc with the former cascodes
+
+The start-up bench's four cascode replicas on vbnc stayed at 20u/1u after
+the core's cascodes went to 80u/4u, so the clean-clone signoff run timed the
+start-up with about a sixteenth of the gate area that vbnc now carries
+(2.86 µs worst). The replicas now have the cascodes' size, and the bench
+reads 2.71, 2.69 and 3.32 µs at tt, ss_cold and ff_hot (`signoff sim
+signoff/ledgersense.toml startup --corner tt,ss_cold,ff_hot`, schematic of
+ls_bias, after the signoff run), against the 20 µs row.
