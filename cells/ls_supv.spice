@@ -35,8 +35,8 @@ xlf   VDDA fuv   VSSA rhigh w=0.5u l=100u b=135         ; 136 segments, about 40
 * VDDD-good comparator
 * --------------------------------------------------------------------------
 * xm2 pulls fvd against about 12.6 MOhm of strip. The strip falls with
-* process and temperature as Vth does, so the trip stays within 0.83 to
-* 0.89 V. xm2b joins once VDDD is good and gives the hysteresis. It sits
+* process and temperature as Vth does, so the rising trip stays within
+* 0.83 to 0.89 V at tt, ss_cold and ff_hot. xm2b joins once VDDD is good and gives the hysteresis. It sits
 * on the pull-down side, so that a VDDD loss is not slowed: fvd then rises
 * through the strip alone, and the strip's own capacitance sets the delay
 * (0.4 to 1.5 us from VDDD passing 0.7 V to ENA falling). fvd carries no

@@ -442,3 +442,10 @@ the figures of the signoff run named in README.md, section 3.
        1.5% of its N twin (``signoff extract`` of the drawn core), and
        tp8 couples 0.26 fF to tn8.
      - cmrr bench, CMRR at 10 kHz printed
+   * - R35
+     - ff_passives_wcs: VDDA rising trip under 2.0 V, VDDD-good falling
+       trip under 0.7 V. Power-down, inputs below ground, 125 C: input
+       pair and test-bus PMOS over 3.6 V.
+     - medium
+     - Not mended; datasheet sections 4 and 10 state both.
+     - signoff/pending (trips)

@@ -134,7 +134,7 @@ extraction of the core and its phase-margin row, and ends in SIGNOFF PASS.
 | VDDA supply current, zero input | ≤ 350 µA | 188.4 µA | tt | extracted core | signoff run, supply bench |
 | Whole circuit, failed checks | 0 | 0 | tt | extracted core | signoff run, system bench |
 | Whole circuit, worst gain error of the four gains | ≤ 1.0% | 0.119% | ff_hot | extracted core | signoff run, system bench |
-| Worst switch Vgs or Vgd, whole circuit | ≤ 3.6 V | 3.38 V | ff_hot | extracted core | signoff run, system bench |
+| Worst switch Vgs or Vgd, whole-circuit run, normal mode | ≤ 3.6 V | 3.38 V | ff_hot | extracted core | signoff run, system bench |
 | Bias start-up time, 1 µs and 1 ms ramps | ≤ 20 µs | 3.32 µs | ff_hot | schematic (ls_bias alone) | signoff run, startup bench |
 | Bias current at the end of the ramps against the conducting point | ≤ 5% | < 1e-6 % | all | schematic (ls_bias alone) | signoff run, startup bench |
 | Whole circuit powered up in 10 µs and 1 ms: OUT within 1 mV of its operating point | ≤ 20 µs after VDDA settles | 7.61 µs | ss_cold | extracted core | signoff run, powerup bench |
@@ -159,9 +159,9 @@ extraction of the core and its phase-margin row, and ends in SIGNOFF PASS.
 | Controller hold slack, 5% derate | ≥ 0 ns | 0.121 ns | fast | routed netlist | `signoff sim signoff/ledgersense.toml flow` on the RTL with VDDD_OK |
 | Controller routing violations | 0 | 0 | - | routed layout | `signoff sim signoff/ledgersense.toml flow` on the RTL with VDDD_OK |
 | Power-up: switches on that the controller did not ask for | 0 | 0 | all | extracted core | signoff run, powerup bench |
-| VDDA under-voltage threshold, rising | 2.0 to 2.8 V | 2.12 to 2.61 V | ff_hot, ss_cold | schematic (ls_supv alone) | signoff run, uvlo bench |
+| VDDA under-voltage threshold, rising, at tt, ss_cold and ff_hot | 2.0 to 2.8 V | 2.12 to 2.61 V | ff_hot, ss_cold | schematic (ls_supv alone) | signoff run, uvlo bench |
 | VDDA under-voltage hysteresis | ≥ 50 mV | 216 mV | ff_hot | schematic (ls_supv alone) | signoff run, uvlo bench |
-| VDDD-good threshold, rising and falling | 0.7 to 1.0 V | 0.768 to 0.888 V | ff_hot falling, ss_cold rising | schematic (ls_supv alone) | signoff run, uvlo bench |
+| VDDD-good threshold, rising and falling, at tt, ss_cold and ff_hot | 0.7 to 1.0 V | 0.768 to 0.888 V | ff_hot falling, ss_cold rising | schematic (ls_supv alone) | signoff run, uvlo bench |
 | Supervisor current, enabled and with EN low | ≤ 2 µA, ≤ 1 µA | 1.31 µA, 0.94 µA | ff_hot | schematic (ls_supv alone) | signoff run, uvlo bench |
 | Power-down current, EN low, controller lines in normal mode | ≤ 1 µA at tt, ≤ 10 µA | 0.51 µA at tt, 1.00 µA at ff_hot | tt, ff_hot | extracted core | signoff run, pdown bench |
 | Wake-up, EN rising to OUT within 1 mV | ≤ 20 µs | 7.6 µs | ff_hot | extracted core | signoff run, pdown bench |
@@ -282,11 +282,19 @@ of the run. `make run` took 891 s beside it.
 
 ## 5 Open items
 
-Every part of the specification is built. signoff/pending holds one row:
-in the VDDA brown-out at ss_cold the test-bus PMOS counts as on for 0.27 µs
-at the wake-up, because its gate follows VSW up from 0 V while OUT rises
-ahead of it (doc/failures.md F34). The supply supervisor is signed off from
-its schematic; it is to be drawn with the other analog blocks.
+Every part of the specification is built. signoff/pending holds three
+rows:
+
+- in the VDDA brown-out at ss_cold the test-bus PMOS counts as on for
+  0.27 µs at the wake-up, because its gate follows VSW up from 0 V while
+  OUT rises ahead of it (doc/failures.md F34);
+- at the ff_passives_wcs crossing (fast transistors, wcs passives, 125 C)
+  the VDDA under-voltage threshold, rising, is below 2.0 V;
+- at the same crossing the VDDD-good threshold, falling, is below 0.7 V
+  (doc/crossings.md, section 4).
+
+The supply supervisor is signed off from its schematic; it is to be
+drawn with the other analog blocks.
 
 Ten faults are planted, each caught by the check named in the signoff run
 of section 3:

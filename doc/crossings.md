@@ -7,7 +7,9 @@ and -40 C with the passives at wcs, ff_hot at 3.6 V and 125 C with the
 passives at bcs), so some allowed points are never simulated in CI. These
 crossings were run once, outside CI, with the shortest bench of each block.
 
-Every figure below comes from `make crossings` on this revision. The core
+Every figure of section 3 comes from `make crossings` on the
+circuit of commit 81e7def, which predates ls_supv and the power-down
+changes; the crossings have not been run since. The core
 (ls_core) is simulated from its extracted layout (build/gds/ls_core.gds,
 extracted by signoff with Magic). ls_bias, ls_ota2, ls_tmux and ls_lshift
 are simulated from their schematics with the estimated wire capacitances of
@@ -102,9 +104,24 @@ tap-leakage case at ff_passives_wcs.
 
 ## 4 Failures
 
-No run at a crossing failed, and no log of the 35 runs, nor of the ff_hot and
-ss_cold runs that the last two crossings start from, shows ngspice's
-transient operating point fallback.
+No run of `make crossings` failed, and no log of the 35 runs, nor of the
+ff_hot and ss_cold runs that the last two crossings start from, shows
+ngspice's transient operating point fallback.
+
+`make crossings` does not run the uvlo bench, so the supply supervisor
+(ls_supv) has no figure in the table above. Two of its rows fail at
+ff_passives_wcs. This was seen in slow VDDA and VDDD sweeps of ls_supv
+alone (schematic, loaded as at the top level), which are not among the
+project's benches and were not repeated with `make crossings`:
+
+| Row | Limit | At ff_passives_wcs |
+|---|---|---|
+| VDDA under-voltage threshold, rising (uv_rise) | 2.0 to 2.8 V | below 2.0 V |
+| VDDD-good threshold, falling (vddd_good_fall) | 0.7 to 1.0 V | below 0.7 V |
+
+Each trip compares an rhigh strip current against one MOS threshold, so
+high-ohm strips with fast devices at 125 C move both trips down. Both rows
+stand open in signoff/pending.
 
 ## 5 Running the crossings
 

@@ -165,7 +165,7 @@ each row's limit, its figure at tt and its worst figure over the corners.
 | Cascode XM5 Vds - Vdsat | gain 4, OUT at 2.2 V | ≥ 50 mV | 247.5 mV | 98.8 mV | ff_hot | extracted core |
 | Input pair Vsd margin | both gates at -0.19 V | ≥ 0 mV | 666.9 mV | 509.0 mV | ff_hot | extracted core |
 | ATEST_IN current, St off | gain 4, INP at -0.45 V | ≤ 1 µA | 2.5e-05 µA | 0.00912 µA | ff_hot | extracted core |
-| Worst switch Vgs or Vgd | whole-circuit run | ≤ 3.6 V | 3.18 V | 3.38 V | ff_hot | extracted core |
+| Worst switch Vgs or Vgd | whole-circuit run, normal mode | ≤ 3.6 V | 3.18 V | 3.38 V | ff_hot | extracted core |
 | Fresh operating points reached by the transient fallback | gains 4 and 8, V_cm -0.2, 0 and 0.5 V, no hints | 0 | 0 | 0 | all | extracted core |
 | Fresh operating points, OUT less the REF source | as above | ≤ 2 mV | 0.045 mV | 0.510 mV | ff_hot | extracted core |
 | Whole circuit, failed checks | four gains and every test-mode sequence, controller co-simulated | 0 | 0 | | tt only | extracted core |
@@ -448,8 +448,11 @@ amplifier is powered down: the bias lines are held off, the switch rail VSW
 is held at VSSA behind an open header, every level-shifter latch stands on
 its "input low" side with its inputs opened, the second stage is off, and
 a strip of about 10 MΩ holds each Sn gate and St drive at VSSA. Every
-switch is then off and OUT is high impedance. The state holds at any VDDA
-from 0 V up, because the header and the strips need no supply to stay off.
+switch is then off and OUT is high impedance. With INP and INN below
+ground at VDDA 3.6 V and 125 C, the input pair's gate-source voltage and
+the test-bus PMOS's gate-drain voltage then exceed 3.6 V. The power-down
+state holds at any VDDA from 0 V up, because the header and the strips
+need no supply to stay off.
 
 The supervisor's figures are listed below, from the uvlo bench (ls_supv
 alone, schematic, slow ramps) and the pdown bench (whole circuit, extracted
@@ -465,6 +468,10 @@ core) of the clean-clone signoff run of commit 51bff35.
 | Supervisor current, EN low | ≤ 1 µA | 0.51 µA | 0.30 µA | 0.94 µA |
 | Power-down current, VDDA + VDDD + REF + controller lines, EN low, normal mode at gain 32 | ≤ 1 µA at tt, ≤ 10 µA | 0.51 µA | 0.31 µA | 1.00 µA |
 | Wake-up, EN rising to OUT within 1 mV | ≤ 20 µs | 5.9 µs | 7.1 µs | 7.6 µs |
+
+With fast transistors and high-ohm resistors at 125 C, the VDDA rising
+threshold falls below 2.0 V and the VDDD-good falling threshold below
+0.7 V, so both ranges fail at that crossing.
 
 The thresholds are read on ramps of about 1.5 ms. The comparators run on
 tens of nA and lag a moving supply by several µs, so part of the hysteresis
