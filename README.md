@@ -113,9 +113,11 @@ fault build, and the circuit and benches were mended after it (doc/failures.md
 F34, and the fault patch of the VSW header, whose context had moved): the
 testmode bench now reaches SHORT by a transient, and its row was run again
 with `signoff sim` at the three corners. The seq_brownout miss at ss_cold
-stands in signoff/pending. CI was not run again on the whole after these
-changes. `signoff run signoff/ls_core.toml` passes DRC, LVS and the
-extraction of the core and its phase-margin row, and ends in SIGNOFF PASS.
+stands in signoff/pending. A later clean-clone run of .ci/run, on commit
+eaf3167 with the same circuit and benches, gave the same figures for every
+row below that names the signoff run, the testmode row's included.
+`signoff run signoff/ls_core.toml` passes DRC, LVS and the extraction of
+the core and its phase-margin row, and ends in SIGNOFF PASS.
 
 | Figure | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
@@ -274,11 +276,14 @@ core and the model, and then runs `make run` on four cores beside `make
 test`. Both run to their end even when one fails, and CI fails if either
 does. `make run` exits non-zero only when signoff sim reports a missed row,
 and lists such rows at its end. On a clean clone with an empty HOME, .ci/run
-took 3,299 s of wall time on 8 cores at commit 51bff35, over the 45 minutes
-aimed at: the spec check of `signoff run` took 2,783 s, and its longest
-benches, powerup (two ramps, 10 ns steps) and seq_late (1 ms of VDDD
-delay), run one core each for 10 to 15 minutes at each corner near the end
-of the run. `make run` took 891 s beside it.
+took 3,299 s of wall time on 8 cores at commit 51bff35, and 5,618 s at
+commit eaf3167, over the 45 minutes aimed at. In the second run the spec
+check of `signoff run` took 4,972 s, and its longest benches, powerup (two
+ramps, 10 ns steps) and seq_late (1 ms of VDDD delay), ran one core each
+for 19 to 23 minutes at each corner near the end of the run. Beside it,
+`make run`'s powerup at tt passed signoff's default time-out of 30 minutes
+and the run failed, so those two benches now have 60 minutes
+(signoff/ledgersense.toml).
 
 ## 5 Open items
 
